@@ -1,0 +1,23 @@
+* ============================================================================
+* isocan.sp : ISOCAN hard macro and its tied small-signal view
+* ============================================================================
+* isocan_seq is the generated standard-cell netlist (make, build/isocan_seq.sp).
+
+* ----------------------------------------------------------------------------
+* Whole macro
+* ----------------------------------------------------------------------------
+.subckt isocan rfin rfout pd clk ready vdda vddd vss
+XSEQ   clk pd en fc ready vddd vss isocan_seq
+XANA   vdda vss rfin rfout en fc isocan_analog
+.ends isocan
+
+* ----------------------------------------------------------------------------
+* Settled state for small-signal benches
+* ----------------------------------------------------------------------------
+* No logic acts in .ac, .noise or .sp, and an operating point leaves the
+* sequencer's latches undefined, so tie cells hold en high and fc low.
+.subckt isocan_tied rfin rfout vdda vddd vss
+XTIEEN en vddd vss sg13g2_tiehi
+XTIEFC fc vddd vss sg13g2_tielo
+XANA   vdda vss rfin rfout en fc isocan_analog
+.ends isocan_tied
