@@ -20,7 +20,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
-save v(emf) v(rfin) v(rfout) v(xin.s3) @n.xdut.xana.xlna.xm3.nsg13_lv_nmos[ids] @n.xdut.xana.xlna.xm4.nsg13_lv_pmos[ids] @n.xdut.xana.xlna.xm5.nsg13_lv_nmos[ids]
+save v(emf) v(rfin) v(rfout) v(xin.s3) @n.xdut.xana.xlna.xm3.nsg13_lv_nmos[ids] @n.xdut.xana.xlna.xm4.nsg13_lv_pmos[ids] @n.xdut.xana.xlna.xm5.nsg13_lv_nmos[ids] @n.xdut.xana.xlna.xm5.nsg13_lv_nmos[gm] @n.xdut.xana.xlna.xm5.nsg13_lv_nmos[gmb] @n.xdut.xana.xlna.xm5.nsg13_lv_nmos[gds] @n.xdut.xana.xlna.xm3.nsg13_lv_nmos[gm] @n.xdut.xana.xlna.xm4.nsg13_lv_pmos[gm]
 
 * aux balance
 op
@@ -36,6 +36,18 @@ echo "i4_ma = $&i4_ma"
 echo "i5_ma = $&i5_ma"
 echo "aux_imbalance = $&imbalance"
 echo "vrfin_v = $&v(rfin)"
+
+* output conductances
+let gm3_ms = @n.xdut.xana.xlna.xm3.nsg13_lv_nmos[gm] * 1e3
+let gm4_ms = @n.xdut.xana.xlna.xm4.nsg13_lv_pmos[gm] * 1e3
+let gm5_ms = @n.xdut.xana.xlna.xm5.nsg13_lv_nmos[gm] * 1e3
+let gmb5_ms = @n.xdut.xana.xlna.xm5.nsg13_lv_nmos[gmb] * 1e3
+let gds5_ms = @n.xdut.xana.xlna.xm5.nsg13_lv_nmos[gds] * 1e3
+echo "gm3_ms = $&gm3_ms"
+echo "gm4_ms = $&gm4_ms"
+echo "gm5_ms = $&gm5_ms"
+echo "gmb5_ms = $&gmb5_ms"
+echo "gds5_ms = $&gds5_ms"
 echo "vrfout_v = $&v(rfout)"
 
 * band

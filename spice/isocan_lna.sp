@@ -12,7 +12,7 @@
 XM1   y     rfin  vss   vss   sg13_lv_nmos w=48u l=0.13u ng=24 as=9.72p ad=9.12p ps=61.7u pd=57.1u   ; gm1 about 17 mS at 1.7 mA
 XM2   y     g2    vdda  vdda  sg13_lv_pmos w=68u l=0.13u ng=34 as=13.5p ad=12.9p ps=85.5u pd=80.9u   ; 34 x Md2 sets I1 = 1.7 mA
 XRF   rfin  y     vss   rsil w=1u l=111u b=0                                                      ; 790 ohm, |A1| about 6, R_in near 90 ohm
-XCC2  g2    rfin  cap_cmim w=18u l=18u                                                            ; 0.49 pF, ten times Cgs2
+XCC2  rfin  g2    cap_cmim w=18u l=18u                                                            ; 0.49 pF, ten times Cgs2
 XRB2  g2    d2    vss   rppd w=0.5u l=38u b=0                                                     ; 20 kohm, keeps the mirror off the RF path
 XMD2  d2    d2    vdda  vdda  sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; mirror diode at 50 uA
 
@@ -24,7 +24,7 @@ XM3   a3    rfin  vss   vss   sg13_lv_nmos w=92u l=0.13u ng=46 as=18.1p ad=17.5p
 XM3C  rfout ncas  a3    vss   sg13_lv_nmos w=56u l=0.13u ng=28 as=11.2p ad=10.6p ps=71.2u pd=66.6u   ; cuts gds3 and the Miller term of Cgd3
 XM4   a4    g4    vdda  vdda  sg13_lv_pmos w=92u l=0.13u ng=46 as=18.1p ad=17.5p ps=114u pd=110u    ; 46 x M4r, gm4 about 14 mS
 XM4C  rfout pcas  a4    vdda  sg13_lv_pmos w=56u l=0.13u ng=28 as=11.2p ad=10.6p ps=71.2u pd=66.6u   ; cuts gds4 and the Miller term of Cgd4
-XCC4  g4    rfin  cap_cmim w=22u l=22u                                                            ; 0.73 pF, ten times Cgs4
+XCC4  rfin  g4    cap_cmim w=22u l=22u                                                            ; 0.73 pF, ten times Cgs4
 XRB4  g4    b4    vss   rppd w=0.5u l=38u b=0                                                     ; 20 kohm
 
 * Aux replica, one finger of each device. M4r's gate is taken at the
@@ -101,8 +101,8 @@ XWO   rfout vss  cparasitic c=20f
 XWG2  g2    vss  cparasitic c=5f
 XWG4  g4    vss  cparasitic c=5f
 XWG5  g5    vss  cparasitic c=5f
-XBP2  rfin  vss  cparasitic c=15f
-XBP4  rfin  vss  cparasitic c=22f
+XBP2  g2    vss  cparasitic c=15f
+XBP4  g4    vss  cparasitic c=22f
 XBP5  g5    vss  cparasitic c=30f
 
 .ends isocan_lna
