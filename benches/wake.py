@@ -2,13 +2,9 @@
 # ============================================================================
 # wake.py : wake-up transient of the whole macro
 # ============================================================================
-"""Runs the wake-up transient of ISOCAN with its sequencer on transistors,
-and an .ac run of the same netlist held in its settled state, then prints
-ready_ns, gain_error_db, gain_db and power_mw for the sign-off.
-
-The settled gain is the .ac value, not the end of the transient, so a bias
-that still drifts at 800 ns shows as gain error.
-"""
+# The settled gain comes from an .ac run of the same netlist held in its
+# settled state, not from the end of the transient, so a bias that still
+# drifts at 800 ns shows as gain error.
 
 import os
 import subprocess

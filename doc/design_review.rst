@@ -26,7 +26,7 @@ The table below holds every case that held for the plan.
    * - R2
      - The input capacitance budget missed the aux Miller term and real gate widths, so C_X reached 0.85 to 1 pF and S11 -6 to -9 dB.
      - blocks s11
-     - Cascodes remove the aux Miller term. C_X is printed by the ac bench (532 fF at tt, pad included).
+     - Cascodes remove the aux Miller term. C_X is printed by the ac bench (about 510 fF at tt, pad included).
      - s11 row at every corner, ac bench cx_ff.
    * - R3
      - Lin was sized for series resonance with C_X, giving S11 of -4.5 dB at 5.8 GHz.
@@ -66,5 +66,5 @@ The table below holds every case that held for the plan.
    * - Q2
      - A one-finger replica cannot hold the aux imbalance to 20% of I5 under mismatch.
      - risks nf_mismatch
-     - Partly fixed. Eight-finger replicas cut the worst of 20 samples from 0.67 to 0.33 at tt (1 sample above 0.2). A slow loop steering M4's gate bias to hold V(rfout) at the replica level is not built yet.
+     - Partly fixed. Eight-finger replicas cut the worst of 20 samples at tt from 0.67 to 0.23 (2 samples above 0.2, in the sign-off run of 2026-12-24). A slow loop steering M4's gate bias to hold V(rfout) at the replica level is not built yet.
      - Own row aux_balance_mismatch, open and listed.

@@ -41,3 +41,19 @@ The first wake run stopped in its settled .ac deck with "unknown subckt sg13g2_t
 Cause: a command bench receives only the cells listed in its `cell` key and what they use. The tied view and the READY load use kit cells that no listed block contains.
 
 Fix: sg13g2_tiehi, sg13g2_tielo and sg13g2_buf_1 are listed with the bench.
+
+## 6. Gain at ss_cold after the beta multiplier
+
+With the beta-multiplier core, the bias current at ss_cold fell to 0.69 of its tt value, and the band gain at ss_cold fell from 10.16 dB to 8.41 dB (`signoff sim signoff/isocan.toml ac --corner ss_cold`).
+
+Cause: a beta multiplier gives less current where mobility is high (cold) and Rs is high (wcs). The 0.13 um RF devices do not follow square law, so their gm falls with the current instead of holding.
+
+Fix, partial: the core's unit device was made a 2 um finger at 0.13 um like the RF devices, and Rs was cut so the outputs give 60 uA at tt instead of 50 uA. The same run then gave 9.60 dB at ss_cold. The row stays on the pending list.
+
+## 7. Reference of the wrong kind
+
+The first bias block held one NMOS's V_GS across an rppd resistor instead of using a beta multiplier. Its outputs stayed within 6% over the corners, but it was not the reference circuit the design calls for.
+
+Cause: the block was given a 10% accuracy target for its outputs, which no requirement sets and which a beta multiplier with rppd cannot meet (its current moved 1.72 times over the corners in the same bench).
+
+Fix: the core was replaced by a beta multiplier. The output mirrors, start-up and power-down switches were kept. Finding 6 above is the price at ss_cold.
