@@ -22,8 +22,6 @@ signoff: $(BUILD)/isocan_seq.sp
 	set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 check: $(BUILD)/isocan_seq.sp test signoff
-	@echo "Open items (signoff/pending):"
-	@cat signoff/pending
 
 clean:
 	rm -f $(BUILD)/isocan_seq.*

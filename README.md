@@ -74,7 +74,7 @@ To set up and run the sign-off of the whole macro, with the tests, from the proj
     python3 -m venv .venv && .venv/bin/pip install -r requirements.txt
     PATH=$PWD/.venv/bin:$PATH make check
 
-`make check` builds the sequencer's netlist from its RTL, runs the tests, runs `signoff run` on each configuration in signoff/ and prints signoff/pending. CI runs it through `.ci/run`. The measurement tests alone run with
+`make check` builds the sequencer's netlist from its RTL, runs the tests, and runs `signoff run` on each configuration in signoff/. CI runs it through `.ci/run`, which then prints signoff/pending. The measurement tests alone run with
 
     PATH=$PWD/.venv/bin:$PATH make test
 
