@@ -32,7 +32,7 @@ With one-finger aux replicas, |I4 - I3| / I5 reached 0.67 in 20 mismatch samples
 
 Cause: the replica devices (2 um by 0.13 um) mismatch their 46-finger copies by several percent of 3.3 mA, and all of that current lands in the follower.
 
-Fix, partial: eight-finger replicas. The same run gave a worst sample of 0.33, with 1 sample of 20 above 0.2. The remaining fix is a slow loop that steers M4's gate bias to hold V(rfout) at the replica's level. It is not built, and the row stays on the pending list.
+Fix, partial: eight-finger replicas. The same run gave a worst sample of 0.33, with 1 sample of 20 above 0.2. With the final bias, the sign-off run gave 0.234, with 2 samples above 0.2. The remaining fix is a slow loop that steers M4's gate bias to hold V(rfout) at the replica's level. It is not built, and the row stays on the pending list.
 
 ## 5. Wake bench without its tie cells
 
