@@ -4,26 +4,75 @@
 
 PYTHON    ?= python3
 BUILD     := build
-CELL_SPICE = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+VENV      := .venv
+RUN       := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
+KIT       := $(PDK_ROOT)/ihp-sg13g2
+CELL_SPICE = $(KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+MAGICRC    = $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 
+# ============================================================================
+# Python environment
+# ============================================================================
+
+$(VENV)/ready: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
+
+# ============================================================================
 # Sequencer
+# ============================================================================
+
 $(BUILD)/isocan_seq.sp: rtl/isocan_seq.sv syn/isocan_seq.tcl syn/spice_pins.py
 	mkdir -p $(BUILD)
 	TMPDIR=/tmp BUILD=$(BUILD) yosys -q -l $(BUILD)/isocan_seq.log -c syn/isocan_seq.tcl
 	$(PYTHON) syn/spice_pins.py $(BUILD)/isocan_seq.raw.sp $@ $(BUILD)/isocan_seq.json $(CELL_SPICE)
 
+# ============================================================================
+# Layout
+# ============================================================================
+LAYOUTS = $(BUILD)/layout/isocan_lna.gds $(BUILD)/layout/isocan_bias.gds
+
+$(BUILD)/layout/%.gds: layout/%.tcl layout/gds_markers.py $(VENV)/ready
+	mkdir -p $(BUILD)/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null > $(BUILD)/layout/$*.magic.log 2>&1
+	$(RUN) python3 layout/gds_markers.py $@
+
+layout: $(LAYOUTS)
+
+# Layout pictures
+LAYOUT_PNG = doc/isocan_lna_layout.png doc/isocan_bias_layout.png
+
+doc/%_layout.png: $(BUILD)/layout/%.gds doc/plot_layout.py $(VENV)/ready
+	$(RUN) python3 doc/plot_layout.py $< $@
+
+pictures: $(LAYOUT_PNG)
+
+# ============================================================================
 # Tests and sign-off
+# ============================================================================
+
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-test:
-	$(PYTHON) -m pytest -q tests
+test: $(VENV)/ready
+	$(RUN) python3 -m pytest -q tests
 
-signoff: $(BUILD)/isocan_seq.sp
-	set -e; for config in $(CONFIGS); do signoff run $$config; done
+signoff: $(VENV)/ready $(BUILD)/isocan_seq.sp layout
+	set -e; for config in $(CONFIGS); do $(RUN) signoff run $$config; done
 
-check: $(BUILD)/isocan_seq.sp test signoff
+check: $(BUILD)/isocan_seq.sp layout test signoff
+
+# ============================================================================
+# Design records, outside CI
+# ============================================================================
+
+op: $(VENV)/ready $(BUILD)/isocan_seq.sp
+	$(RUN) python3 benches/op_table.py doc/op.md
+
+crossings: $(VENV)/ready $(BUILD)/isocan_seq.sp layout
+	$(RUN) python3 benches/crossings.py doc/crossings.md
 
 clean:
-	rm -f $(BUILD)/isocan_seq.*
+	rm -rf $(BUILD)/isocan_seq.* $(BUILD)/layout
 
-.PHONY: test signoff check clean
+.PHONY: layout pictures test signoff check op crossings clean

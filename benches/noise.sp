@@ -12,7 +12,7 @@ VDDD   vddd  0     {vddd}
 VS     emf   0     dc 0 ac 1
 RS     emf   in    50
 XIN    in    rfin  input_network
-XDUT   rfin  rfout vdda vddd 0 isocan_tied
+XDUT   rfin  rfout vdda vddd 0 vdda vdda isocan_tied
 XMIX   rfout mixer_load
 
 .control

@@ -13,7 +13,7 @@ VDDA   vdda  0     {vdd}
 VDDD   vddd  0     {vddd}
 VP1    p1    0     dc 0 ac 1 portnum 1 z0 50
 XIN    p1    rfin  input_network
-XDUT   rfin  rfout vdda vddd 0 isocan_tied
+XDUT   rfin  rfout vdda vddd 0 vdda vdda isocan_tied
 CDC2   rfout p2    10p
 VP2    p2    0     dc 0 ac 0 portnum 2 z0 50
 

@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 from .checks import MeasurementError
-from .rf import gain_figures, kelvin, noise_figures, s11_max_db, stability_min
+from .rf import gain_figures, kelvin, noise_figures, s11_max_db, stability_minima
 from .wrdata import read_wrdata
 
 USAGE = "usage: python -m isocan.post {ac,noise,sp}"
@@ -67,10 +67,12 @@ def sp(folder):
     parameters = {key: vector(table, name, True)
                   for key, name in (("s11", "S_1_1"), ("s21", "S_2_1"),
                                     ("s12", "S_1_2"), ("s22", "S_2_2"))}
-    mu_min, mu_prime_min = stability_min(table.scale, **parameters)
+    (mu_min, mu_at), (mu_prime_min, mu_prime_at) = stability_minima(table.scale, **parameters)
     return [("s11_max_db", s11_max_db(table.scale, **parameters)),
             ("mu_min", mu_min),
-            ("mu_prime_min", mu_prime_min)]
+            ("mu_min_ghz", mu_at / 1e9),
+            ("mu_prime_min", mu_prime_min),
+            ("mu_prime_min_ghz", mu_prime_at / 1e9)]
 
 
 BENCHES = {"ac": ac, "noise": noise, "sp": sp}

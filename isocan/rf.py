@@ -57,6 +57,13 @@ def band_min(frequency, values, low, high):
     return float(np.min(band_values(frequency, values, low, high)[1]))
 
 
+def band_argmin(frequency, values, low, high):
+    """Return (minimum, frequency of the minimum) over low..high."""
+    points, inside = band_values(frequency, values, low, high)
+    index = int(np.argmin(inside))
+    return float(inside[index]), float(points[index])
+
+
 def band_max(frequency, values, low, high):
     return float(np.max(band_values(frequency, values, low, high)[1]))
 
@@ -170,6 +177,14 @@ def stability_min(frequency, *, s11, s12, s21, s22, band=STABILITY_BAND):
     mu, mu_prime = stability(s11=s11, s12=s12, s21=s21, s22=s22)
     matched("frequency", frequency, mu=mu)
     return band_min(frequency, mu, *band), band_min(frequency, mu_prime, *band)
+
+
+def stability_minima(frequency, *, s11, s12, s21, s22, band=STABILITY_BAND):
+    """Return ((mu_min, f_mu), (mu_prime_min, f_mu_prime)) over the band."""
+    frequency = scale("frequency", frequency)
+    mu, mu_prime = stability(s11=s11, s12=s12, s21=s21, s22=s22)
+    matched("frequency", frequency, mu=mu)
+    return band_argmin(frequency, mu, *band), band_argmin(frequency, mu_prime, *band)
 
 
 # ============================================================================

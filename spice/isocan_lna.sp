@@ -4,7 +4,7 @@
 * Fingers are 2 um at L = 0.13 um throughout, so every mirror ratio is a
 * finger count. Junction areas follow the PDK's own shared-diffusion rule.
 
-.subckt isocan_lna vdda vss rfin rfout lout en fc d2 b5 ncas pcas
+.subckt isocan_lna vdda vss rfin rfout lout en fc d2 b5 pcas vdd4 vdd5
 
 * ----------------------------------------------------------------------------
 * Input stage
@@ -19,45 +19,73 @@ XMD2  d2    d2    vdda  vdda  sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p p
 * ----------------------------------------------------------------------------
 * Auxiliary stage
 * ----------------------------------------------------------------------------
-* M3 shares the gate voltage of M1, so I3 follows I1 by width.
-XM3   a3    rfin  vss   vss   sg13_lv_nmos w=92u l=0.13u ng=46 as=18.1p ad=17.5p ps=114u pd=110u    ; gm3 about 20 mS at tt
-XM3C  rfout ncas  a3    vss   sg13_lv_nmos w=56u l=0.13u ng=28 as=11.2p ad=10.6p ps=71.2u pd=66.6u   ; cuts gds3 and the Miller term of Cgd3
-XM4   a4    g4    vdda  vdda  sg13_lv_pmos w=92u l=0.13u ng=46 as=18.1p ad=17.5p ps=114u pd=110u    ; 46/8 x M4r, gm4 about 13 mS at tt
-XM4C  rfout pcas  a4    vdda  sg13_lv_pmos w=56u l=0.13u ng=28 as=11.2p ad=10.6p ps=71.2u pd=66.6u   ; cuts gds4 and the Miller term of Cgd4
+* M3 shares the gate voltage of M1, so I3 follows I1 by width. M3 has no
+* cascode, because an NMOS follower cannot lift rfout to the 0.48 V that a
+* cascoded NMOS side needs at ss_cold. M4's source is its own port, so the
+* benches can read I4 and I5 as supply currents.
+XM3   rfout rfin  vss   vss   sg13_lv_nmos w=76u l=0.13u ng=38 as=15.0p ad=14.4p ps=94.4u pd=89.8u  ; gm3 about 17 mS at tt
+XM4   a4    g4    vdd4  vdda  sg13_lv_pmos w=88u l=0.13u ng=44 as=17.4p ad=16.6p ps=109u pd=104u  ; 44/8 x M4R, wide for its vdss at ss_hot
+XM4C  rfout vss   a4    vdda  sg13_lv_pmos w=124u l=0.13u ng=62 as=24.4p ad=23.6p ps=154u pd=148u       ; gate at vss, wide so V_SG4c leaves M4 its vdss
 XCC4  rfin  g4    cap_cmim w=22u l=22u                                                            ; 0.73 pF, ten times Cgs4
-XRB4  g4    b4    vss   rppd w=0.5u l=38u b=0                                                     ; 20 kohm
+XRB4  g4    g4s   vss   rppd w=0.5u l=38u b=0                                                     ; 20 kohm, from the balance servo
 
-* Aux replica of eight fingers a device, so I4 = I3 through M4r. Its gate
-* is taken at the cascode drain, so M4r sees the drain voltage of M4. One
-* finger gave |I4 - I3| up to 0.67 I5 over 20 mismatch samples.
-XM3R  a3r   xr    vss   vss   sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
-XM3CR b4    ncas  a3r   vss   sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
-XM4CR b4    pcas  a4r   vdda  sg13_lv_pmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
-XM4R  a4r   b4    vdda  vdda  sg13_lv_pmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+* Aux replica of eight fingers a device, so I4 = I3 through M4R to within
+* about 15%. It presets M4's gate during fast-charge, and the balance servo
+* below trims what is left.
+XM3R  b4    xr    vss   vss   sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+XM4R  b4    b4    vdda  vdda  sg13_lv_pmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
 XRR   y     xr    vss   rppd w=0.5u l=38u b=0                                                     ; 20 kohm, takes V(Y) = V(X) without the RF
 XCR   xr    vss   cap_cmim w=10u l=10u                                                            ; 0.15 pF
 
 * ----------------------------------------------------------------------------
+* Balance servo
+* ----------------------------------------------------------------------------
+* A slow OTA steers M4's gate bias until V(rfout) equals the follower
+* replica's V(outr). Then I5 = 12 x I5r and the RL current is 12 x I5r, so
+* I4 = I3 whatever the aux replica's error. The sense resistor keeps the RF
+* off the OTA, and CSV sets the loop's dominant pole.
+XRS   rfout sen   vss   rppd w=0.5u l=38u b=0                                                     ; 20 kohm
+XCS   sen   vss   cap_cmim w=10u l=10u                                                            ; 0.15 pF, 50 MHz
+XMSA  oa    sen   tail  vdda  sg13_lv_pmos w=16u l=1u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u  ; long pair for a low offset
+XMSB  g4s   outr  tail  vdda  sg13_lv_pmos w=16u l=1u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+XMST  tail  pb    vdda  vdda  sg13_lv_pmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u      ; tail, a quarter of MSPB
+XMSPB pcas  pcas  vdda  vdda  sg13_lv_pmos w=16u l=2u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u  ; diode on ibias_pcas
+XRPB  pcas  pb    vss   rppd w=0.5u l=38u b=0                                                     ; 20 kohm, filters the tail
+XMSLA oa    oa    vss   vss   sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XMSLB g4s   oa    vss   vss   sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XCSV  g4s   vss   cap_cmim w=30u l=30u                                                            ; 1.3 pF, dominant pole
+
+* ----------------------------------------------------------------------------
 * Follower and load
 * ----------------------------------------------------------------------------
-XM5   vdda  g5    rfout vss   sg13_lv_nmos w=72u l=0.13u ng=36 as=14.3p ad=13.7p ps=90.3u pd=85.7u   ; 18 x M5r, wide for a low V_GS5 at ss_cold
-XCC5  y     g5    cap_cmim w=26u l=26u                                                            ; 1.0 pF, keeps the divider into Cgd5 under 1 dB
+XM5   vdd5  g5    rfout vss   sg13_lv_nmos w=44u l=0.13u ng=22 as=8.92p ad=8.32p ps=56.7u pd=52.1u   ; 11 x M5r, its higher vds adds the twelfth
+XCC5  y     g5    cap_cmim w=22u l=22u                                                            ; 1.0 pF, keeps the divider into Cgd5 under 1 dB
 XRB5  g5    b5    vss   rppd w=0.5u l=38u b=0                                                     ; 20 kohm
-XRL   rfout lout  vss   rsil w=1u l=58u b=0                                                       ; 415 ohm, V(rfout) 0.34 to 0.55 V over the corners
 
-* M5 replica on ibias_m5. V(b5) = I x RLr + V_GS5, so rfout sits near
-* 0.45 V at tt and I5 follows RL. RLr is rppd to avoid the +3100 ppm/K of rsil,
-* which lifted g5 above the supply at ss_hot.
+* RL and its replica RLr are built of one unit, rppd in series with rhigh:
+* RL is six units in parallel and RLr two in series, so V(rfout) = I5 x RL
+* follows the replica. rhigh falls with temperature and at bcs, as the bias
+* current rises, which keeps rfout low enough for the PMOS stack at ff_hot
+* and above M3's vdss at ss_cold.
+XRLA1 rfout rl1   vss   rppd  w=1u l=0.5u b=0                                                   ; unit, rppd part
+XRLB1 rl1   lout  vss   rhigh w=1u l=1.6u b=0                                                  ; unit, rhigh part
+XRLA2 rfout rl2   vss   rppd  w=1u l=0.5u b=0
+XRLB2 rl2   lout  vss   rhigh w=1u l=1.6u b=0
+XRLA3 rfout rl3   vss   rppd  w=1u l=0.5u b=0
+XRLB3 rl3   lout  vss   rhigh w=1u l=1.6u b=0
+XRLA4 rfout rl4   vss   rppd  w=1u l=0.5u b=0
+XRLB4 rl4   lout  vss   rhigh w=1u l=1.6u b=0
+XRLA5 rfout rl5   vss   rppd  w=1u l=0.5u b=0
+XRLB5 rl5   lout  vss   rhigh w=1u l=1.6u b=0
+XRLA6 rfout rl6   vss   rppd  w=1u l=0.5u b=0
+XRLB6 rl6   lout  vss   rhigh w=1u l=1.6u b=0
+
+* M5 replica on ibias_m5, 1/12 of M5 with 12 x RL
 XM5R  b5    b5    outr  vss   sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-XRLR  outr  vss   vss   rppd w=1u l=30u b=0                                                       ; 7.6 kohm
-
-* ----------------------------------------------------------------------------
-* Cascode bias
-* ----------------------------------------------------------------------------
-XMNC  ncas  ncas  vss   vss   sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; V_GS3c plus about 0.2 V for M3
-XCNC  ncas  vss   cap_cmim w=18u l=18u                                                            ; RF ground of the NMOS cascodes
-XMPC  pcas  pcas  vdda  vdda  sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; V_SG4c plus about 0.25 V for M4
-XCPC  vdda  pcas  cap_cmim w=18u l=18u                                                            ; RF ground of the PMOS cascodes
+XRLR1 outr  rlr1  vss   rppd  w=1u l=0.5u b=0
+XRLR2 rlr1  rlr2  vss   rhigh w=1u l=1.6u b=0
+XRLR3 rlr2  rlr3  vss   rppd  w=1u l=0.5u b=0
+XRLR4 rlr3  vss   vss   rhigh w=1u l=1.6u b=0
 
 * ----------------------------------------------------------------------------
 * Enable and fast-charge inverters
@@ -75,12 +103,14 @@ XSPD_D2  d2    en   vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p p
 XSPD_G2  g2    en   vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSPD_B4  b4    en   vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSPD_G4  g4    en   vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XSPD_PC  pcas  en   vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSPD_G4S g4s   en   vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSPD_PB  pcas  en   vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSPD_PBF pb    en   vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSPD_OA  oa    enb  vss  vss  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSPD_Y   y     enb  vss  vss  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSPD_XR  xr    enb  vss  vss  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSPD_G5  g5    enb  vss  vss  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSPD_B5  b5    enb  vss  vss  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XSPD_NC  ncas  enb  vss  vss  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ----------------------------------------------------------------------------
 * Fast-charge gates across the bias resistors
@@ -89,21 +119,9 @@ XSFC_2N  g2    fc   d2   vss  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p p
 XSFC_2P  g2    fcb  d2   vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XSFC_4N  g4    fc   b4   vss  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSFC_4P  g4    fcb  b4   vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XSFC_SN  g4s   fc   b4   vss  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSFC_SP  g4s   fcb  b4   vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XSFC_5N  g5    fc   b5   vss  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSFC_5P  g5    fcb  b5   vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-
-* ----------------------------------------------------------------------------
-* Estimated wire loads
-* ----------------------------------------------------------------------------
-* The MIM bottom plate is taken as 3% of the capacitor to substrate.
-XWX   rfin  vss  cparasitic c=20f
-XWY   y     vss  cparasitic c=10f
-XWO   rfout vss  cparasitic c=20f
-XWG2  g2    vss  cparasitic c=5f
-XWG4  g4    vss  cparasitic c=5f
-XWG5  g5    vss  cparasitic c=5f
-XBP2  g2    vss  cparasitic c=15f
-XBP4  g4    vss  cparasitic c=22f
-XBP5  g5    vss  cparasitic c=30f
 
 .ends isocan_lna

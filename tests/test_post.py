@@ -79,7 +79,7 @@ def sample_two_port(frequency):
 def test_sp(capsys, monkeypatch):
     status, figures, _ = run(capsys, monkeypatch, "sp")
     assert status == 0
-    assert list(figures) == ["s11_max_db", "mu_min", "mu_prime_min"]
+    assert list(figures) == ["s11_max_db", "mu_min", "mu_min_ghz", "mu_prime_min", "mu_prime_min_ghz"]
 
     # Input match on a dense grid, the load joined by scikit-rf
     grid, network = sample_two_port(np.linspace(3.1e9, 5.8e9, 541))
@@ -99,6 +99,8 @@ def test_sp(capsys, monkeypatch):
     mu_prime = (1 - abs(s22) ** 2) / (abs(s11 - delta * s22.conj()) + abs(s12 * s21))
     assert figures["mu_min"] == pytest.approx(mu.min(), abs=1e-3)
     assert figures["mu_prime_min"] == pytest.approx(mu_prime.min(), abs=1e-3)
+    assert figures["mu_min_ghz"] == pytest.approx(20, rel=0.02)
+    assert figures["mu_prime_min_ghz"] == pytest.approx(20, rel=0.02)
 
 
 def test_command_line():

@@ -11,7 +11,8 @@ import skrf
 from isocan import MeasurementError, read_wrdata
 from isocan.rf import (BOLTZMANN, T0, band_max, band_min, gain_db, gain_figures,
                        gamma_in, kelvin, mixer_impedance, nf_db, noise_figures,
-                       reflection, s11_max_db, stability, stability_min)
+                       reflection, s11_max_db, stability, stability_min,
+                       stability_minima)
 
 CASES = Path(__file__).parent / "cases"
 RS = 50.0
@@ -253,6 +254,20 @@ def test_stability_minimum_either_way(order):
                                          s21=s21, s22=zeros)
     assert mu_min == pytest.approx(1 / 0.4)
     assert mu_prime_min == pytest.approx(1 / 0.4)
+
+
+@pytest.mark.parametrize("order, where", [(1, 20e9), (-1, 0.1e9)])
+def test_stability_minimum_frequency_either_way(order, where):
+    # The lowest mu sits at the band edge where |S21| peaks inside the band
+    frequency = np.array([0.05e9, 0.1e9, 1e9, 10e9, 20e9, 25e9])
+    s21 = np.array([9, 1, 2, 3, 4, 9])[::order] + 0j
+    s21[0] = s21[-1] = 9
+    zeros = np.zeros(frequency.size, dtype=complex)
+    (mu_min, mu_at), (mu_prime_min, mu_prime_at) = stability_minima(
+        frequency, s11=zeros, s12=zeros + 0.1, s21=s21, s22=zeros)
+    assert mu_min == pytest.approx(1 / 0.4)
+    assert mu_at == pytest.approx(where)
+    assert mu_prime_at == pytest.approx(where)
 
 
 def test_stability_mu_and_mu_prime_apart():
