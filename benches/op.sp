@@ -17,6 +17,12 @@ XIN    in    rfin  input_network
 XDUT   rfin  rfout vdda vddd 0 vdda vdda isocan_tied
 XMIX   rfout mixer_load
 
+* copy of XM4C in the LNA core, for a vds sweep at its own operating point
+XT4C   td    0     ts    tb   sg13_lv_pmos w=124u l=0.13u ng=62 as=24.4p ad=23.6p ps=154u pd=148u
+VTS    ts    0     dc 0.8
+VTB    tb    0     {vdd}
+VTD    td    0     dc 0.4
+
 .control
 set num_threads=1
 op
@@ -116,5 +122,19 @@ let v_a4 = v(xdut.xana.xlna.a4)
 echo "node a4 = $&v_a4"
 let v_b4 = v(xdut.xana.xlna.b4)
 echo "node b4 = $&v_b4"
+
+* gm of the M4C copy at its operating point and with 100 mV more vds
+let v_a4_keep = v_a4
+let v_out_keep = v_rfout
+let v_lower = v_rfout - 0.1
+alter vts dc = $&v_a4_keep
+alter vtd dc = $&v_out_keep
+op
+let gm_here = @n.xt4c.nsg13_lv_pmos[gm]
+alter vtd dc = $&op1.v_lower
+op
+let gm_more = @n.xt4c.nsg13_lv_pmos[gm]
+let ratio = op2.gm_here / gm_more
+echo "sweep m4c gm_ratio = $&ratio"
 .endc
 .end

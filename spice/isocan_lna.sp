@@ -51,8 +51,9 @@ XMSB  g4s   outr  tail  vdda  sg13_lv_pmos w=16u l=1u ng=8 as=3.64p ad=3.04p ps=
 XMST  tail  pb    vdda  vdda  sg13_lv_pmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u      ; tail, a quarter of MSPB
 XMSPB pcas  pcas  vdda  vdda  sg13_lv_pmos w=16u l=2u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u  ; diode on ibias_pcas
 XRPB  pcas  pb    vss   rppd w=0.5u l=38u b=0                                                     ; 20 kohm, filters the tail
-XMSLA oa    oa    vss   vss   sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-XMSLB g4s   oa    vss   vss   sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XMSLA oa    oa    foot  vss   sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XMSLB g4s   oa    foot  vss   sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XMSF  foot  en    vss   vss   sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u    ; footer, opens the load in power-down
 XCSV  g4s   vss   cap_cmim w=30u l=30u                                                            ; 1.3 pF, dominant pole
 
 * ----------------------------------------------------------------------------
@@ -99,6 +100,8 @@ XINVFC_P fcb fc  vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4
 * Power-down clamps
 * ----------------------------------------------------------------------------
 * PMOS gates go to vdda, NMOS gates and Y to vss. X follows Y through Rf.
+* The servo's load has a footer instead of a clamp on oa: with g4s at vdda
+* and oa at vss, the pair would conduct backwards from one clamp to the other.
 XSPD_D2  d2    en   vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSPD_G2  g2    en   vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSPD_B4  b4    en   vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -106,7 +109,6 @@ XSPD_G4  g4    en   vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p p
 XSPD_G4S g4s   en   vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSPD_PB  pcas  en   vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSPD_PBF pb    en   vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XSPD_OA  oa    enb  vss  vss  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSPD_Y   y     enb  vss  vss  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSPD_XR  xr    enb  vss  vss  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSPD_G5  g5    enb  vss  vss  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

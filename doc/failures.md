@@ -57,3 +57,83 @@ The first bias block held one NMOS's V_GS across an rppd resistor instead of usi
 Cause: the block was given a 10% accuracy target for its outputs, which no requirement sets and which a beta multiplier with rppd cannot meet (its current moved 1.72 times over the corners in the same bench).
 
 Fix: the core was replaced by a beta multiplier. The output mirrors, start-up and power-down switches were kept. Finding 6 above is the price at ss_cold.
+
+## 8. No output window for a cascoded NMOS aux side
+
+In the first cut V(rfout) was 0.34 V at ss_cold, M3 ran at vds 0.137 V against vdss 0.177 V, and at tt M3c and M4 were also below vdss (design review S2).
+
+Cause: an NMOS follower cannot lift its source above about 0.34 V at 1.14 V, while the cascoded NMOS side needs 0.48 V. No bias current or replica moves that ceiling.
+
+Fix: option a of the headroom budget. M3 loses its cascode and its drain goes straight to rfout, so the NMOS side needs only vdss3 plus the margin. The M5 follower was cut from 72 um to 44 um, which also unloads node Y. `make op` now shows M1, M2, M3 and M5 with at least 74 mV of margin at every corner.
+
+## 9. Replica cascode in triode
+
+The first replica of the new stack kept a cascode M3cr on the M3 replica, with its gate on the old ncas bias. At ss_cold the replica cascode sat in triode and the replica current no longer followed I3 (schematic, `signoff sim signoff/isocan.toml ac --corner ss_cold`).
+
+Cause: with M3c gone, the replica's drain must copy V(rfout), which no fixed cascode bias does over the corners.
+
+Fix: the replica is reduced to M3r and M4r, which only preset M4's gate during fast-charge. The balance itself is held by the servo of finding 12, and the ncas bias and its output of the bias block were removed.
+
+## 10. Diode bias on M4c starved M4
+
+With M4c's gate on a PMOS diode biased from ibias_pcas, M4 fell into triode at ss_hot (`make op`).
+
+Cause: the diode's V_SG tracks the PMOS threshold, so the cascode's source rose with it and took M4's headroom at the slow corners.
+
+Fix: M4c's gate goes to vss and M4c was widened, so V(a4) is V_SG of M4c alone. The pcas diode now only biases the servo's tail.
+
+## 11. Short rhigh pieces far off their nominal value
+
+An RL made of short rhigh pieces and its replica RLr made of one long piece did not hold the intended ratio of 12, and the aux imbalance moved with it (`signoff sim signoff/isocan.toml ac --corner tt`).
+
+Cause: a short rhigh piece carries a large head resistance at each contact, which a long piece of the same total length does not.
+
+Fix: RL and RLr are built of one unit (rppd in series with rhigh, both 1 um wide): RL is six units in parallel and RLr two in series, so the heads ratio exactly.
+
+## 12. Aux balance left to the replica alone
+
+With eight-finger replicas the worst of 20 mismatch samples at tt reached an imbalance of 0.234 of I5 (limit 0.2), and the balance moved by tens of percent with the RL ratio and the follower's vds.
+
+Cause: the replica's own mismatch and its drain voltage, unlike M4's, land in the follower in full.
+
+Fix: a slow servo (a PMOS pair of 16/1 um, 1.3 pF dominant pole) steers M4's gate until V(rfout) equals the follower replica's V(outr). The imbalance fell to between 0.002 and 0.021 of I5 at the five corners on the schematic (`signoff sim signoff/isocan.toml ac`). A 100 uA step at rfout settles within 73 ns with at most 10% overshoot at the five corners (`signoff sim signoff/isocan.toml servo`).
+
+## 13. Follower replica ratio
+
+With M5 at 12 times M5r and RLr at 12 times RL, V(outr) did not match V(rfout) at I4 = I3, so the servo forced an imbalance in the follower (`signoff sim signoff/isocan.toml ac --corner tt`).
+
+Cause: M5 runs at a vds several hundred mV above M5r's, which is a diode, so its current per finger is higher by channel-length modulation.
+
+Fix: M5 is 11 times M5r. Its higher vds supplies the twelfth.
+
+## 14. More current did not buy gain
+
+Raising every bias current by 22% lowered the band gain at tt and raised C_X (`signoff sim signoff/isocan.toml ac --corner tt`).
+
+Cause, as far as the runs show: the higher current raised the gain from X to rfout and with it the Miller part of C_X, while the Y pole did not move up with gm.
+
+Fix: the currents were returned to 60 uA references. The gain at ss_cold stays open (finding 16).
+
+## 15. M4 and M4c margins at the hot corners
+
+After the servo was added, M4 sat 16 mV under vdss at ss_hot and M4c had 18 mV of margin at ff_hot (`make op`).
+
+Cause: V(a4) is V_SG of M4c, which is high at ss, and V(rfout) rises with the bias current at ff_hot, so the two devices share a window that moves against each other.
+
+Fix, partial: M4 from 36 to 44 fingers and M4c from 46 to 62 lower both vdss, and the RL unit takes more rhigh (rppd 0.5 um with rhigh 1.6 um), whose fall with temperature holds V(rfout) at ff_hot to 0.387 V. M4 now has 52 mV at ss_hot. M4c keeps only 24 mV at ff_hot, and at its own operating point its gm is 0.915 of the value with 100 mV more vds (`make op`), so it stays on the pending list. The change cost 0.14 dB of band gain at ss_cold.
+
+## 16. Band gain at ss_cold
+
+The band gain at ss_cold is below 10 dB in every attempt: 9.60 dB in the first cut, 9.42 dB with the servo, 9.28 dB after finding 15 (`signoff sim signoff/isocan.toml ac --corner ss_cold`, schematic).
+
+Cause: at ss_cold the bias current is 0.57 of its tt value, and |V(Y)/V(X)| at 5.8 GHz is 3.1 against 6.0 at 100 MHz, so the Y pole near 3.5 GHz sets the upper band edge.
+
+Attempts recorded: Lin stepped from 0.9 to 1.8 nH; wire loads moved off X; a 350-point resize of the first cut; Rf from 111 um to 135 um (0.1 dB more gain for 0.7 dB less S11 margin); M5 from 72 um to 48, 32 and 22 um (0.2 dB at ss_cold); 22% more current (finding 14). None closed the row, which stays on the pending list with its best figure.
+
+## 17. Magic's DRC report of a GDS cell
+
+Magic's `drc listall why` returned nothing for a cell read from GDS until the box covered the whole cell, and `load` of a missing cell silently made an empty one, which counted zero errors.
+
+Cause: both commands act on the edit box and on whatever cell name they are given.
+
+Fix: the Magic DRC bench checks that the top cell exists in the GDS, selects the whole cell, and counts with `drc list count total`. A gencell NMOS with two fingers read back from GDS showed M1.b and M2.d errors (19 tiles), so every layout is checked after its GDS round trip.
