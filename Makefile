@@ -35,6 +35,7 @@ LAYOUTS = $(BUILD)/layout/isocan_lna.gds $(BUILD)/layout/isocan_bias.gds
 
 $(BUILD)/layout/%.gds: layout/%.tcl layout/gds_markers.py $(VENV)/ready
 	mkdir -p $(BUILD)/layout
+	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null > $(BUILD)/layout/$*.magic.log 2>&1
 	$(RUN) python3 layout/gds_markers.py $@
 

@@ -10,7 +10,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ["x_ss_cold_high", "x_ff_hot_low", "x_ss_fast_passives", "x_ff_slow_passives"]
-BENCHES = ["ac", "sp", "noise", "bias"]
+BENCHES = ["ac", "sp", "noise", "servo", "bias"]
 COMMAND = ("signoff sim benches/crossings.toml " + " ".join(BENCHES)
            + " --samples 0 -j 4 --out build/crossings --corner " + ",".join(CORNERS))
 

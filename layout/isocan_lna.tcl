@@ -1,0 +1,1056 @@
+# ============================================================================
+# isocan_lna.tcl : LNA core drawn from the kit's generators
+# ============================================================================
+
+set out build/layout
+file mkdir $out
+units microns
+snap internal
+cellname rename (UNNAMED) isocan_lna
+load isocan_lna
+
+# ============================================================================
+# Device table
+# ============================================================================
+# A device that is split for matching keeps its whole finger count here.
+
+#      name       type   w      l      fingers
+set mos_table {
+       M1         nmos   2      0.13   24
+       M3         nmos   2      0.13   38
+       M3R        nmos   2      0.13   8
+       M5         nmos   2      0.13   22
+       M5R        nmos   2      0.13   2
+       MSLA       nmos   2      2      2
+       MSLB       nmos   2      2      2
+       MSF        nmos   2      0.13   2
+       INVEN_N    nmos   1      0.13   1
+       INVFC_N    nmos   1      0.13   1
+       SPD_Y      nmos   1      0.13   1
+       SPD_XR     nmos   1      0.13   1
+       SPD_G5     nmos   1      0.13   1
+       SPD_B5     nmos   1      0.13   1
+       SFC_2N     nmos   1      0.13   1
+       SFC_4N     nmos   1      0.13   1
+       SFC_SN     nmos   1      0.13   1
+       SFC_5N     nmos   1      0.13   1
+       M2         pmos   2      0.13   34
+       MD2        pmos   2      0.13   1
+       M4         pmos   2      0.13   44
+       M4R        pmos   2      0.13   8
+       M4C        pmos   2      0.13   62
+       MSA        pmos   2      1      8
+       MSB        pmos   2      1      8
+       MST        pmos   2      2      2
+       MSPB       pmos   2      2      8
+       INVEN_P    pmos   2      0.13   1
+       INVFC_P    pmos   2      0.13   1
+       SFC_2P     pmos   2      0.13   1
+       SFC_4P     pmos   2      0.13   1
+       SFC_SP     pmos   2      0.13   1
+       SFC_5P     pmos   2      0.13   1
+       SPD_D2     pmos   1      0.13   1
+       SPD_G2     pmos   1      0.13   1
+       SPD_B4     pmos   1      0.13   1
+       SPD_G4     pmos   1      0.13   1
+       SPD_G4S    pmos   1      0.13   1
+       SPD_PB     pmos   1      0.13   1
+       SPD_PBF    pmos   1      0.13   1
+}
+
+# Rf is drawn as two equal bars in series, so both of its ends face M1
+#      name       kind   w      l      units
+set res_table {
+       RF         rsil   1      111    2
+       RB2        rppd   0.5    38     1
+       RB4        rppd   0.5    38     1
+       RR         rppd   0.5    38     1
+       RS         rppd   0.5    38     1
+       RPB        rppd   0.5    38     1
+       RB5        rppd   0.5    38     1
+       RLA        rppd   1      0.5    1
+       RLB        rhigh  1      1.6    1
+}
+set rl_units  6
+set rlr_units 2
+
+#      name       w      l
+set cap_table {
+       CC2        18     18
+       CC4        22     22
+       CR         10     10
+       CS         10     10
+       CSV        30     30
+       CC5        22     22
+}
+
+foreach {name type width length fingers} $mos_table {
+    set spec($name) [list $type $width $length $fingers]
+}
+foreach {name kind width length units} $res_table {
+    set rspec($name) [list $kind $width $length $units]
+}
+foreach {name width length} $cap_table {
+    set cspec($name) [list $width $length]
+}
+
+# ============================================================================
+# Painting
+# ============================================================================
+
+proc rect {layer x1 y1 x2 y2} {
+    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+    paint $layer
+}
+
+proc hwire {layer y x1 x2 {width 0.3}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {min($x1, $x2) - $half}] [expr {$y - $half}] \
+        [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
+}
+proc vwire {layer x y1 y2 {width 0.3}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {min($y1, $y2) - $half}] \
+        [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
+}
+
+proc cut {x y low} {
+    rect via$low [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# one cut from metal `low` to `low`+1, with pads big enough for the area rule
+proc via {x y low {pad 0.3}} {
+    set half [expr {$pad / 2.0}]
+    rect m$low [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    rect m[expr {$low + 1}] [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    rect via$low [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+proc stack {x y low high} {
+    for {set level $low} {$level < $high} {incr level} {
+        via $x $y $level 0.4
+    }
+}
+
+proc port_label {name layer x y} {
+    box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
+    label $name c $layer
+    port make
+}
+
+# ============================================================================
+# Generators
+# ============================================================================
+
+# place the selected instance with its bounding box centred on (x, y)
+proc centre {name x y} {
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    move to [format %.3fum [expr {$x - ($x2 - $x1) / 2.0}]] [format %.3fum [expr {$y - ($y2 - $y1) / 2.0}]]
+    select clear
+}
+
+# A transistor is placed by the left edge of its active area and its centre
+# line. Even contact columns are its source, odd ones its drain.
+proc mos {name kind x yc {fingers 0} {full 0}} {
+    global spec dev
+    lassign $spec($kind) type w l nf
+    if {$fingers} { set nf $fingers }
+    set pitch  [expr {$l + 0.38}]
+    set active [expr {$nf * $pitch + 0.3}]
+    box 0 0 0 0
+    # Long gates bring the generator's gate bus within 0.15 um of the contact
+    # columns, so those columns are cut back. On multi-finger devices the
+    # source Metal2 keeps to the upper half and the drain Metal2 to the lower,
+    # which halves their coupling.
+    if {$l > 0.5} {
+        lassign {70 70} source drain
+    } elseif {$nf > 1 && !$full} {
+        lassign {+50 -50} source drain
+    } else {
+        lassign {100 100} source drain
+    }
+    magic::gencell sg13g2::sg13_lv_$type $name w $w l $l nf $nf guard 0 topc 1 botc 1 \
+        conn_gates 1 viagate 100 viasrc $source viadrn $drain doports 0
+    if {$nf == 1} {
+        # the generator's gate pads alone are under the Metal2 area rule
+        foreach side {1 -1} {
+            set yg [expr {$yc + $side * ($w / 2.0 + 0.22)}]
+            set xg [expr {$x + $active / 2.0}]
+            rect m2 [expr {$xg - 0.255}] [expr {$yg - 0.145}] [expr {$xg + 0.255}] [expr {$yg + 0.145}]
+        }
+    }
+    centre $name [expr {$x + $active / 2.0}] $yc
+    set dev($name) [dict create type $type w $w l $l nf $nf x0 $x x1 [expr {$x + $active}] yc $yc pitch $pitch]
+    return [expr {$x + $active}]
+}
+
+proc col {name k} {
+    global dev
+    return [expr {[dict get $dev($name) x0] + 0.15 + $k * [dict get $dev($name) pitch]}]
+}
+proc fingers {name} {
+    global spec
+    return [lindex $spec($name) 3]
+}
+
+# active width of a table device, or of part of its fingers
+proc active {name {nf 0}} {
+    global spec
+    lassign $spec($name) type w l fingers
+    if {!$nf} { set nf $fingers }
+    return [expr {$nf * ($l + 0.38) + 0.3}]
+}
+proc last {name} {
+    global dev
+    return [dict get $dev($name) nf]
+}
+proc yc {name} {
+    global dev
+    return [dict get $dev($name) yc]
+}
+
+# Source and drain bands on Metal3 over a multi-finger device
+proc bands {name} {
+    set yc [yc $name]
+    set nf [last $name]
+    hwire m3 [expr {$yc + 0.5}] [col $name 0] [col $name $nf]
+    hwire m3 [expr {$yc - 0.5}] [col $name 0] [col $name $nf]
+    for {set k 0} {$k <= $nf} {incr k} {
+        cut [col $name $k] [expr {$k % 2 == 0 ? $yc + 0.5 : $yc - 0.5}] 2
+    }
+}
+proc source_y {name} { return [expr {[yc $name] + 0.5}] }
+proc drain_y  {name} { return [expr {[yc $name] - 0.5}] }
+
+# gate bus or gate pad y, top or bottom
+proc gate_y {name {side 1}} {
+    global dev
+    set w [dict get $dev($name) w]
+    return [expr {[yc $name] + $side * ($w / 2.0 + 0.22)}]
+}
+
+# Metal3 pad on the gate bus at x
+proc gate_pad {name x {side 1}} {
+    set y [gate_y $name $side]
+    rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    rect m3 [expr {$x - 0.35}] [expr {$y - 0.11}] [expr {$x + 0.35}] [expr {$y + 0.11}]
+    return $y
+}
+
+# gate line on Metal3 over the top buses of several devices
+proc gate_line {names} {
+    set first [lindex $names 0]
+    set final [lindex $names end]
+    set y [gate_y $first 1]
+    hwire m3 $y [col $first 0] [col $final [last $final]]
+    foreach name $names {
+        for {set k 2} {$k < [last $name]} {incr k 4} {
+            gate_pad $name [col $name $k] 1
+        }
+    }
+    return $y
+}
+
+# Single-finger switches: source pad high on column 0, drain pad low on column 1
+proc pads {name} {
+    set yc [yc $name]
+    set xs [col $name 0]
+    set xd [col $name 1]
+    rect via2 [expr {$xs - 0.1}] [expr {$yc + 0.03}] [expr {$xs + 0.1}] [expr {$yc + 0.23}]
+    rect m3   [expr {$xs - 0.25}] [expr {$yc - 0.12}] [expr {$xs + 0.1}] [expr {$yc + 0.32}]
+    rect via2 [expr {$xd - 0.1}] [expr {$yc - 0.23}] [expr {$xd + 0.1}] [expr {$yc - 0.03}]
+    rect m3   [expr {$xd - 0.1}] [expr {$yc - 0.32}] [expr {$xd + 0.25}] [expr {$yc + 0.12}]
+}
+
+# A dummy has every column on its top band, and its gate rises to the band
+# on Metal4, so lines at the other levels may cross it.
+proc dummy {name type x yc} {
+    global spec
+    set spec($name) [list $type 2 0.13 2]
+    set x1 [mos $name $name $x $yc 0 1]
+    set y [expr {$yc + 0.5}]
+    hwire m3 $y [col $name 0] [col $name 2]
+    foreach k {0 1 2} {
+        cut [col $name $k] $y 2
+    }
+    set xg [col $name 1]
+    set yg [gate_pad $name $xg -1]
+    vwire m4 $xg $yg $y
+    cut $xg $yg 3
+    cut $xg $y 3
+    return $x1
+}
+
+proc resistor {name kind w l x yc} {
+    box 0 0 0 0
+    magic::gencell sg13g2::$kind $name w $w l $l bar 0 guard 0 doports 0
+    centre $name $x $yc
+}
+proc res_end {kind l yc side} {
+    set head [expr {$kind eq "rsil" ? 0.2 : 0.24}]
+    return [expr {$yc + $side * ($l / 2.0 + $head)}]
+}
+
+# Magic reads a MIM top plate back from GDS as Vmim cuts grown by 0.36 um,
+# and calls the rest of TopMetal1 over the MIM unrelated metal (MIM.e). So
+# each capacitor is flattened, centred on the 1.26 um Vmim grid, and its
+# plate trimmed to the cuts. Top plates are reached on TopMetal2.
+set vmim_pitch 1.26
+proc cap {name w l x y} {
+    global vmim_pitch
+    box 0 0 0 0
+    magic::gencell sg13g2::cap_cmim $name w $w l $l doports 0
+    centre $name $x $y
+    flatten -doinplace $name
+    set hx [expr {floor(($w / 2.0 - 0.77) / $vmim_pitch) * $vmim_pitch + 0.57}]
+    set hy [expr {floor(($l / 2.0 - 0.77) / $vmim_pitch) * $vmim_pitch + 0.57}]
+    box [format %.3fum [expr {$x - $w / 2.0}]] [format %.3fum [expr {$y - $l / 2.0}]] \
+        [format %.3fum [expr {$x + $w / 2.0}]] [format %.3fum [expr {$y + $l / 2.0}]]
+    erase mimcc
+    paint mimcap
+    rect mimcc [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
+    return [list $hx $hy]
+}
+
+# TopVia2 between TopMetal1 and TopMetal2 at (x, y)
+proc via6 {x y} {
+    rect via6 [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$x + 1.0}] [expr {$y + 1.0}]
+}
+
+# TopMetal2 landing to Metal3 at (x, y)
+proc landing {x y} {
+    stack $x $y 3 5
+    rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
+    rect m5 [expr {$x - 0.41}] [expr {$y - 0.41}] [expr {$x + 0.41}] [expr {$y + 0.41}]
+    rect m6 [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$x + 1.0}] [expr {$y + 1.0}]
+    via6 $x $y
+}
+
+# ============================================================================
+# Tap rings
+# ============================================================================
+
+proc tap_strip {type x1 y1 x2 y2} {
+    set diffusion [dict get {psc psd nsc nsd} $type]
+    rect $diffusion [expr {$x1 - 0.18}] [expr {$y1 - 0.18}] [expr {$x2 + 0.18}] [expr {$y2 + 0.18}]
+    rect $type      [expr {$x1 - 0.08}] [expr {$y1 - 0.08}] [expr {$x2 + 0.08}] [expr {$y2 + 0.08}]
+    rect m1         [expr {$x1 - 0.13}] [expr {$y1 - 0.13}] [expr {$x2 + 0.13}] [expr {$y2 + 0.13}]
+}
+proc tap_ring {type x1 y1 x2 y2} {
+    tap_strip $type $x1 $y1 $x2 $y1
+    tap_strip $type $x1 $y2 $x2 $y2
+    tap_strip $type $x1 $y1 $x1 $y2
+    tap_strip $type $x2 $y1 $x2 $y2
+}
+
+# dummy tied on Metal3 to the ring strip beside it, outer column `k`
+proc dummy_tie {name k strip_x} {
+    set y [expr {[yc $name] + 0.5}]
+    set x [col $name $k]
+    cut $x $y 2
+    hwire m3 $y $x $strip_x
+    stack $strip_x $y 1 3
+}
+
+# band of a whole group to the ring strips at both ends
+proc band_to_strips {y x1 x2} {
+    hwire m3 $y $x1 $x2
+    stack $x1 $y 1 3
+    stack $x2 $y 1 3
+}
+
+proc group_ring {type x1 x2 yc} {
+    tap_ring $type [expr {$x1 - 0.75}] [expr {$yc - 2.05}] [expr {$x2 + 0.75}] [expr {$yc + 2.05}]
+}
+
+# ============================================================================
+# Channels and the bus
+# ============================================================================
+# Horizontals run on Metal3 tracks in the channels between rows, verticals on
+# Metal4. A net that spans channels rises on its own Metal4 spine in the bus
+# left of Rf. Each hook is a Metal4 riser from a terminal to its track.
+
+set pitch_track 0.6
+proc channel {name base nets} {
+    global track pitch_track
+    set k 0
+    foreach net $nets {
+        set track($name,$net) [expr {$base + $k * $pitch_track}]
+        incr k
+    }
+    return [expr {$base + ($k - 1) * $pitch_track}]
+}
+
+proc extend {key x} {
+    global span
+    if {[info exists span($key)]} {
+        lassign $span($key) x1 x2
+        set span($key) [list [expr {min($x1, $x)}] [expr {max($x2, $x)}]]
+    } else {
+        set span($key) [list $x $x]
+    }
+}
+
+proc hook {net x y chan} {
+    global track cuts
+    set key $chan,$net
+    if {[info exists cuts($key)]} {
+        foreach other $cuts($key) {
+            if {abs($other - $x) < 0.6} { return }
+        }
+    }
+    lappend cuts($key) $x
+    set yt $track($key)
+    vwire m4 $x $y $yt
+    cut $x $y 3
+    cut $x $yt 3
+    extend $key $x
+}
+
+# Metal4 from a Metal4 point down or up to a track
+proc drop {net x y chan} {
+    global track
+    set yt $track($chan,$net)
+    vwire m4 $x $y $yt
+    cut $x $yt 3
+    extend $chan,$net $x
+}
+
+# straight Metal4 link between two Metal3 points
+proc link {x y1 y2} {
+    vwire m4 $x $y1 $y2
+    cut $x $y1 3
+    cut $x $y2 3
+}
+
+# Metal4 riser down or up to a tap strip
+proc tie {x y strip} {
+    vwire m4 $x $y $strip
+    cut $x $y 3
+    cut $x $strip 3
+    stack $x $strip 1 3
+}
+
+proc draw_tracks {} {
+    global span track spine
+    foreach key [array names span] {
+        lassign [split $key ,] chan net
+        if {$chan eq "spine"} { continue }
+        lassign $span($key) x1 x2
+        set y $track($key)
+        if {[info exists spine($net)]} {
+            set x1 [expr {min($x1, $spine($net))}]
+            set x2 [expr {max($x2, $spine($net))}]
+            via $spine($net) $y 3
+            extend spine,$net $y
+        }
+        hwire m3 $y $x1 $x2
+    }
+    foreach net [array names spine] {
+        if {[info exists span(spine,$net)]} {
+            lassign $span(spine,$net) y1 y2
+            vwire m4 $spine($net) $y1 $y2
+        }
+    }
+}
+
+# ============================================================================
+# Floorplan
+# ============================================================================
+# Rows bottom up: switches and follower (N2), input and aux NMOS (N1), the
+# cascode (Pa), input and aux PMOS (Pb), servo PMOS (Pc) and the PMOS
+# switches (Pd). The bias resistors stand left of the bus, Rf between the
+# bus and M1, and the capacitors form a row on top.
+
+set gap      0.42
+set bus_x    13.4
+
+set spine_nets {vss y xr g2 d2 pcas pb g4 g4s sen g5 b5 b4 oa outr en enb fc fcb}
+set k 0
+foreach net $spine_nets {
+    set spine($net) [expr {$bus_x + 0.6 * $k}]
+    incr k
+}
+
+# X drop, the two Rf bars, then the transistor rows
+set x_drop   [expr {$spine([lindex $spine_nets end]) + 0.8}]
+set x_rf1    [expr {$x_drop + 1.4}]
+set x_rf2    [expr {$x_rf1 + 2.5}]
+set stack_x  [expr {$x_rf2 + 2.5}]
+set group_x  [expr {$stack_x + 0.75}]
+
+# channels, each a list of tracks from the bottom, and the row centres
+set top [channel C0 1.0 {vdd5 lout enb fcb y xr g5 b5 g2 d2 g4 b4 g4s}]
+set yc_n2 [expr {$top + 2.7}]
+set top [channel C1 [expr {$yc_n2 + 2.05}] {vss en fc enb g5 outr rfout xr b4 oa g4s}]
+set yc_n1 [expr {$top + 2.0}]
+channel C2 [expr {$yc_n1 + 3.0}] {en}
+set yc_pa [expr {$yc_n1 + 6.0}]
+set top [channel C3 [expr {$yc_pa + 1.7}] {a4 d2 b4}]
+set yc_pb [expr {max($top + 1.7, $yc_pa + 5.0)}]
+set top [channel C4 [expr {$yc_pb + 2.05}] {vdda g2 g4 vdd4 oa g4s tail pcas}]
+set yc_pc [expr {$top + 1.7}]
+set top [channel C5 [expr {$yc_pc + 1.7}] {sen outr pb enb fcb g2 d2 g4 b4 g4s g5 b5 pcas}]
+set yc_pd [expr {$top + 2.7}]
+set top [channel C6 [expr {$yc_pd + 1.7}] {en fc fcb g2 g4 g5 xr sen g4s vss}]
+set cap_y [expr {$top + 2.0}]
+
+# ============================================================================
+# Switches
+# ============================================================================
+
+#            source  drain  gate
+set pins {
+    SFC_2N   d2      g2     fc
+    SFC_4N   b4      g4     fc
+    SFC_SN   b4      g4s    fc
+    SFC_5N   b5      g5     fc
+    SPD_Y    vss     y      enb
+    SPD_XR   vss     xr     enb
+    SPD_G5   vss     g5     enb
+    SPD_B5   vss     b5     enb
+    INVEN_N  vss     enb    en
+    INVFC_N  vss     fcb    fc
+    SFC_2P   d2      g2     fcb
+    SFC_4P   b4      g4     fcb
+    SFC_SP   b4      g4s    fcb
+    SFC_5P   b5      g5     fcb
+    SPD_D2   vdda    d2     en
+    SPD_G2   vdda    g2     en
+    SPD_B4   vdda    b4     en
+    SPD_G4   vdda    g4     en
+    SPD_G4S  vdda    g4s    en
+    SPD_PB   vdda    pcas   en
+    SPD_PBF  vdda    pb     en
+    INVEN_P  vdda    enb    en
+    INVFC_P  vdda    fcb    fc
+}
+foreach {name source drain gate} $pins {
+    set pin($name) [list $source $drain $gate]
+}
+
+# a row of switches, source and drain hooked below, gate above
+proc switches {names x yc below above strip rail} {
+    global pin gap
+    foreach name $names {
+        set x [expr {[mos $name $name $x $yc] + $gap + 0.3}]
+        pads $name
+        lassign $pin($name) source drain gate
+        if {$source eq $rail} {
+            tie [col $name 0] [expr {$yc + 0.13}] $strip
+        } else {
+            hook $source [col $name 0] [expr {$yc + 0.13}] $below
+        }
+        hook $drain [col $name 1] [expr {$yc - 0.13}] $below
+        set xg [expr {([col $name 0] + [col $name 1]) / 2.0}]
+        gate_pad $name $xg 1
+        hook $gate $xg [gate_y $name 1] $above
+    }
+    return $x
+}
+
+# ============================================================================
+# N2: switches, follower and load
+# ============================================================================
+
+set small_n {SFC_2N SFC_4N SFC_SN SFC_5N SPD_Y SPD_XR SPD_G5 SPD_B5 INVEN_N INVFC_N}
+set strip_n2 [expr {$yc_n2 - 2.05}]
+set x [switches $small_n $group_x $yc_n2 C0 C1 $strip_n2 vss]
+set n2_split $x
+set x [expr {$x + 1.5}]
+
+# ----------------------------------------------------------------------------
+# Follower with its replica between the halves
+# ----------------------------------------------------------------------------
+set half [expr {[fingers M5] / 2}]
+set m5_left $x
+set x [dummy DN5L nmos $x $yc_n2]
+set x [mos M5A M5 [expr {$x + $gap}] $yc_n2 $half]
+set x [mos M5R M5R [expr {$x + $gap}] $yc_n2]
+set x [mos M5B M5 [expr {$x + $gap}] $yc_n2 [expr {[fingers M5] - $half}]]
+set x [dummy DN5R nmos [expr {$x + $gap}] $yc_n2]
+set m5_right $x
+group_ring psc $group_x $n2_split $yc_n2
+group_ring psc $m5_left $m5_right $yc_n2
+dummy_tie DN5L 0 [expr {$m5_left - 0.75}]
+dummy_tie DN5R 2 [expr {$m5_right + 0.75}]
+
+foreach name {M5A M5B} {
+    bands $name
+    for {set k 0} {$k <= [last $name]} {incr k 4} {
+        hook rfout [col $name $k] [source_y $name] C1
+    }
+    for {set k 1} {$k <= [last $name]} {incr k 4} {
+        hook vdd5 [col $name $k] [drain_y $name] C0
+    }
+    gate_pad $name [col $name 2] 1
+    hook g5 [col $name 2] [gate_y $name 1] C1
+}
+bands M5R
+hook outr [col M5R 2] [source_y M5R] C1
+hook b5 [col M5R 1] [drain_y M5R] C0
+gate_pad M5R [col M5R 1] -1
+vwire m3 [col M5R 1] [gate_y M5R -1] [drain_y M5R]
+
+# ----------------------------------------------------------------------------
+# RL and its replica: replica units at both ends of the array
+# ----------------------------------------------------------------------------
+lassign $rspec(RLA) kind_a w_a l_a
+lassign $rspec(RLB) kind_b w_b l_b
+set rl_x0 [expr {$m5_right + 2.25}]
+set units [expr {$rl_units + $rlr_units}]
+for {set k 0} {$k < $units} {incr k} {
+    set xa [expr {$rl_x0 + 3.4 * $k}]
+    set xb [expr {$xa + 1.7}]
+    if {$k == 0 || $k == $units - 1} { set tag RLR } else { set tag RL }
+    resistor ${tag}A$k $kind_a $w_a $l_a $xa $yc_n2
+    resistor ${tag}B$k $kind_b $w_b $l_b $xb $yc_n2
+    set ya_top [res_end $kind_a $l_a $yc_n2 1]
+    set yb_top [res_end $kind_b $l_b $yc_n2 1]
+    hwire m2 $ya_top $xa $xb
+    vwire m2 $xb $ya_top $yb_top
+    set unit_a($k) [list $xa [res_end $kind_a $l_a $yc_n2 -1]]
+    set unit_b($k) [list $xb [res_end $kind_b $l_b $yc_n2 -1]]
+}
+set rl_right [expr {$rl_x0 + 3.4 * ($units - 1) + 1.7}]
+group_ring psc [expr {$rl_x0 - 0.75}] [expr {$rl_right + 0.75}] $yc_n2
+
+# RL units: rfout along the rppd ends, lout along the rhigh ends
+set y_rfout [lindex $unit_a(1) 1]
+set y_lout  [lindex $unit_b(1) 1]
+hwire m3 $y_rfout [lindex $unit_a(1) 0] [lindex $unit_a([expr {$units - 2}]) 0]
+hwire m3 $y_lout  [lindex $unit_b(1) 0] [lindex $unit_b([expr {$units - 2}]) 0]
+for {set k 1} {$k < $units - 1} {incr k} {
+    cut {*}$unit_a($k) 2
+    cut {*}$unit_b($k) 2
+}
+foreach k [list 2 [expr {$units - 3}]] {
+    set xh [expr {[lindex $unit_a($k) 0] + 0.85}]
+    hook rfout $xh $y_rfout C1
+    hook lout $xh $y_lout C0
+}
+
+# replica: outr, rlr2 across the array, vss
+lassign $unit_a(0) xa ya
+via $xa $ya 2 0.4
+hook outr $xa $ya C1
+set last_unit [expr {$units - 1}]
+lassign $unit_b(0) xb yb
+lassign $unit_a($last_unit) xc yc_c
+set y_rlr [expr {$yc_n2 - 1.6}]
+vwire m2 $xb $yb $y_rlr
+vwire m2 $xc $yc_c $y_rlr
+via $xb $y_rlr 2
+via $xc $y_rlr 2
+hwire m3 $y_rlr $xb $xc
+lassign $unit_b($last_unit) xd yd
+via $xd $yd 2 0.4
+tie $xd $yd [expr {$yc_n2 - 2.05}]
+set right_edge [expr {$rl_right + 2.0}]
+
+# ============================================================================
+# N1: input and aux NMOS side by side, aux replica between the M3 halves
+# ============================================================================
+
+set half [expr {[fingers M3] / 2}]
+set x [dummy DN1L nmos $group_x $yc_n1]
+set x [mos M1 M1 [expr {$x + $gap}] $yc_n1]
+set x [mos M3A M3 [expr {$x + $gap}] $yc_n1 $half]
+set x [mos M3R M3R [expr {$x + $gap}] $yc_n1]
+set x [mos M3B M3 [expr {$x + $gap}] $yc_n1 [expr {[fingers M3] - $half}]]
+set x [dummy DN1R nmos [expr {$x + $gap}] $yc_n1]
+set n1_right $x
+group_ring psc $group_x $n1_right $yc_n1
+foreach name {M1 M3A M3R M3B} { bands $name }
+band_to_strips [expr {$yc_n1 + 0.5}] [expr {$group_x - 0.75}] [expr {$n1_right + 0.75}]
+
+# X: one gate line over M1 and both M3 halves
+foreach name {M1 M3A M3B} {
+    for {set k 2} {$k < [last $name]} {incr k 4} {
+        gate_pad $name [col $name $k] 1
+    }
+}
+set y_x [gate_y M1 1]
+hwire m3 $y_x [col M1 0] [col M3B [last M3B]]
+
+# aux replica gate and drain
+gate_pad M3R [col M3R 4] -1
+hook xr [col M3R 4] [gate_y M3R -1] C1
+hook b4 [col M3R 1] [drain_y M3R] C1
+
+# OUT: M3 drains down to the follower track
+foreach name {M3A M3B} {
+    for {set k 1} {$k <= [last $name]} {incr k 4} {
+        hook rfout [col $name $k] [drain_y $name] C1
+    }
+}
+
+# servo load pair and its footer in their own ring
+set x [expr {$n1_right + 1.5}]
+set sl_left $x
+set x [mos MSLA MSLA $x $yc_n1]
+set x [mos MSLB MSLB [expr {$x + $gap}] $yc_n1]
+set x [mos MSF MSF [expr {$x + $gap}] $yc_n1]
+set sl_right $x
+group_ring psc $sl_left $sl_right $yc_n1
+foreach name {MSLA MSLB MSF} { bands $name }
+hwire m3 [source_y MSLA] [col MSLA 0] [col MSLB 2]
+hwire m3 [source_y MSF] [col MSF 0] [expr {$sl_right + 0.75}]
+stack [expr {$sl_right + 0.75}] [source_y MSF] 1 3
+
+# foot: the load sources round under the row to the footer drain
+set y_foot [expr {$yc_n1 - 1.7}]
+cut [col MSLB 2] [source_y MSLB] 3
+vwire m4 [col MSLB 2] [source_y MSLB] $y_foot
+hwire m4 $y_foot [col MSLB 2] [col MSF 1]
+vwire m4 [col MSF 1] $y_foot [drain_y MSF]
+cut [col MSF 1] [drain_y MSF] 3
+gate_pad MSF [col MSF 1] 1
+hook en [col MSF 1] [gate_y MSF 1] C2
+hook oa [col MSLA 1] [drain_y MSLA] C1
+gate_pad MSLA [col MSLA 1] -1
+cut [col MSLA 1] [gate_y MSLA -1] 3
+hook g4s [col MSLB 1] [drain_y MSLB] C1
+set xg [expr {([col MSLB 0] + [col MSLB 1]) / 2.0}]
+gate_pad MSLB $xg -1
+hook oa $xg [gate_y MSLB -1] C1
+set right_edge [expr {max($right_edge, $sl_right + 2.0)}]
+
+# ============================================================================
+# Pa: cascode
+# ============================================================================
+
+# the cascode starts right of the last Y link, on M2B's second column
+set x_m2b [expr {$group_x + 2 * 0.51 + 0.3 + [active M2 [expr {[fingers M2] / 2}]] + [active MD2] + 4 * $gap}]
+set x [dummy DPAL pmos [expr {$x_m2b + 0.15 + [lindex $spec(M2) 2] + 0.38 + 1.1}] $yc_pa]
+set x [mos M4C M4C [expr {$x + $gap}] $yc_pa]
+set x [dummy DPAR pmos [expr {$x + $gap}] $yc_pa]
+set pa_left [dict get $dev(DPAL) x0]
+set pa_right $x
+group_ring nsc $pa_left $pa_right $yc_pa
+dummy_tie DPAL 0 [expr {$pa_left - 0.75}]
+dummy_tie DPAR 2 [expr {$pa_right + 0.75}]
+bands M4C
+
+# OUT up from the M3 drains, on drain columns clear of the M3 hooks
+set strip_s2 [expr {$yc_n1 + 2.05}]
+set previous -100
+for {set k 1} {$k <= [last M4C]} {incr k 2} {
+    set xk [col M4C $k]
+    set clear [expr {$xk - $previous > 1.5 && $k % 8 != 5}]
+    foreach other $cuts(C1,rfout) {
+        if {abs($other - $xk) < 0.6} { set clear 0 }
+    }
+    foreach name {M3A M3B} {
+        if {$clear && $xk > [col $name 0] + 0.3 && $xk < [col $name [last $name]] - 0.3} {
+            link $xk [drain_y $name] [drain_y M4C]
+            set previous $xk
+        }
+    }
+}
+for {set k 0} {$k <= [last M4C]} {incr k 8} {
+    hook a4 [col M4C $k] [source_y M4C] C3
+}
+for {set k 5} {$k < [last M4C]} {incr k 8} {
+    gate_pad M4C [col M4C $k] -1
+    tie [col M4C $k] [gate_y M4C -1] $strip_s2
+}
+
+# ============================================================================
+# Pb: input PMOS with its mirror diode, aux PMOS with its replica
+# ============================================================================
+
+set half [expr {[fingers M2] / 2}]
+set x [dummy DPBL pmos $group_x $yc_pb]
+set x [mos M2A M2 [expr {$x + $gap}] $yc_pb $half]
+set x [mos MD2 MD2 [expr {$x + $gap}] $yc_pb]
+set x [mos M2B M2 [expr {$x + $gap}] $yc_pb [expr {[fingers M2] - $half}]]
+set x [dummy DPBM pmos [expr {$x + $gap}] $yc_pb]
+set m2_right $x
+group_ring nsc $group_x $m2_right $yc_pb
+foreach name {M2A MD2 M2B} { bands $name }
+band_to_strips [expr {$yc_pb + 0.5}] [expr {$group_x - 0.75}] [expr {$m2_right + 0.75}]
+
+set half [expr {[fingers M4] / 2}]
+set m4_left [expr {$m2_right + 1.5}]
+set x [dummy DPBN pmos $m4_left $yc_pb]
+set x [mos M4A M4 [expr {$x + $gap}] $yc_pb $half]
+set x [mos M4R M4R [expr {$x + $gap}] $yc_pb]
+set x [mos M4B M4 [expr {$x + $gap}] $yc_pb [expr {[fingers M4] - $half}]]
+set x [dummy DPBR pmos [expr {$x + $gap}] $yc_pb]
+set m4_right $x
+group_ring nsc $m4_left $m4_right $yc_pb
+dummy_tie DPBN 0 [expr {$m4_left - 0.75}]
+dummy_tie DPBR 2 [expr {$m4_right + 0.75}]
+foreach name {M4A M4R M4B} { bands $name }
+set right_edge [expr {max($right_edge, $m4_right + 2.0)}]
+
+# Y: M1 drains up to the M2 drains
+foreach {name first} {M2A 3 M2B 1} {
+    for {set k $first} {$k <= [last $name]} {incr k 4} {
+        set xk [col $name $k]
+        if {$xk > [col M1 0] + 0.3 && $xk < [col M1 [last M1]] - 0.3 && $xk < $pa_left - 0.6} {
+            link $xk [drain_y M1] [drain_y $name]
+        }
+    }
+}
+
+# mirror diode to d2
+set xd [col MD2 1]
+set xg [expr {([col MD2 0] + $xd) / 2.0}]
+gate_pad MD2 $xg -1
+rect m3 $xg [expr {[gate_y MD2 -1] - 0.11}] [expr {$xd + 0.15}] [expr {[gate_y MD2 -1] + 0.11}]
+vwire m3 $xd [gate_y MD2 -1] [drain_y MD2]
+hook d2 $xd [drain_y MD2] C3
+
+# g2 and g4 gate lines
+set y_g [gate_line {M2A M2B}]
+hook g2 [col M2A 2] $y_g C4
+set y_g [gate_line {M4A M4B}]
+hook g4 [col M4A 2] $y_g C4
+
+# a4, vdd4, and the aux replica
+foreach name {M4A M4B} {
+    for {set k 1} {$k <= [last $name]} {incr k 4} {
+        hook a4 [col $name $k] [drain_y $name] C3
+    }
+    for {set k 0} {$k <= [last $name]} {incr k 8} {
+        hook vdd4 [col $name $k] [source_y $name] C4
+    }
+}
+hook b4 [col M4R 1] [drain_y M4R] C3
+gate_pad M4R [col M4R 4] -1
+hook b4 [col M4R 4] [gate_y M4R -1] C3
+hook vdda [col M4R 0] [source_y M4R] C4
+extend C4,vdda $stack_x
+stack $stack_x $track(C4,vdda) 1 3
+
+# ============================================================================
+# Pc: servo pair, tail and bias diode
+# ============================================================================
+
+set x [mos MSA MSA $group_x $yc_pc]
+set x [mos MSB MSB [expr {$x + $gap}] $yc_pc]
+set x [mos MST MST [expr {$x + $gap}] $yc_pc]
+set x [mos MSPB MSPB [expr {$x + $gap}] $yc_pc]
+set pc_right $x
+group_ring nsc $group_x $pc_right $yc_pc
+foreach name {MSA MSB MST MSPB} { bands $name }
+hwire m3 [source_y MSA] [col MSA 0] [col MSB [last MSB]]
+hwire m3 [source_y MST] [col MST 0] [expr {$pc_right + 0.75}]
+stack [expr {$pc_right + 0.75}] [source_y MST] 1 3
+hook tail [col MSA 0] [source_y MSA] C4
+hook tail [col MST 1] [drain_y MST] C4
+hook oa [col MSA 1] [drain_y MSA] C4
+hook g4s [col MSB 1] [drain_y MSB] C4
+foreach {name net} {MSA sen MSB outr MST pb} {
+    gate_pad $name [col $name 1] 1
+    hook $net [col $name 1] [gate_y $name 1] C5
+}
+hook pcas [col MSPB 1] [drain_y MSPB] C4
+gate_pad MSPB [col MSPB 4] -1
+hook pcas [col MSPB 4] [gate_y MSPB -1] C4
+set right_edge [expr {max($right_edge, $pc_right + 2.0)}]
+
+# ============================================================================
+# Pd: PMOS switches and inverters
+# ============================================================================
+
+set small_p {SFC_2P SFC_4P SFC_SP SFC_5P SPD_D2 SPD_G2 SPD_B4 SPD_G4 SPD_G4S SPD_PB SPD_PBF INVEN_P INVFC_P}
+set x [switches $small_p $group_x $yc_pd C5 C6 [expr {$yc_pd - 2.05}] vdda]
+set pd_right [expr {$x - $gap - 0.3}]
+group_ring nsc $group_x $pd_right $yc_pd
+
+# rings joined on Metal1
+tap_strip psc $stack_x [expr {$yc_n2 + 2.05}] $stack_x [expr {$yc_n1 - 2.05}]
+tap_strip nsc $stack_x [expr {$yc_pb + 2.05}] $stack_x [expr {$yc_pd - 2.05}]
+tap_strip nsc [expr {$pa_left - 0.75}] [expr {$yc_pa + 2.05}] [expr {$pa_left - 0.75}] [expr {$yc_pb - 2.05}]
+
+# one well over every PMOS row
+set well_right [expr {max($pa_right, $m4_right, $pc_right, $pd_right) + 1.5}]
+rect nwell [expr {$stack_x - 0.6}] [expr {$yc_pa - 2.55}] $well_right [expr {$yc_pd + 2.55}]
+
+# ============================================================================
+# Bias resistors and Rf
+# ============================================================================
+# Each end reaches its spine on a Metal5 stub, staggered so no two cross.
+
+#             name   bottom  top
+set field {
+              RR     y       xr
+              RB2    d2      g2
+              RPB    pb      pcas
+              RB4    g4s     g4
+              RB5    b5      g5
+}
+set k 0
+foreach {name bottom upper} $field {
+    lassign $rspec($name) kind w l
+    set xr [expr {1.0 + 2.0 * $k}]
+    set y0 [expr {2.0 + 0.6 * $k}]
+    set yc_r [expr {$y0 + $l / 2.0 + 0.24}]
+    resistor $name $kind $w $l $xr $yc_r
+    foreach {net y} [list $bottom $y0 $upper [res_end $kind $l $yc_r 1]] {
+        stack $xr $y 2 5
+        hwire m5 $y $xr $spine($net)
+        via $spine($net) $y 4
+        extend spine,$net $y
+    }
+    incr k
+}
+set field_top [expr {2.0 + 0.6 * ($k - 1) + [lindex $rspec(RB2) 2] + 0.48}]
+tap_ring psc -0.4 0.8 [expr {1.0 + 2.0 * ($k - 1) + 1.4}] [expr {$field_top + 1.2}]
+set y_tie [expr {$field_top + 1.2}]
+hwire m3 $y_tie [expr {1.0 + 2.0 * ($k - 1) + 1.4}] $spine(vss)
+stack [expr {1.0 + 2.0 * ($k - 1) + 1.4}] $y_tie 1 3
+via $spine(vss) $y_tie 3
+extend spine,vss $y_tie
+
+# Rf: two bars in series, X end level with the gate line, Y end with M1's drains
+lassign $rspec(RF) kind w l units
+set bar [expr {$l / $units}]
+set y_rf1 $y_x
+set y_rf2 [drain_y M1]
+resistor RF1 $kind $w $bar $x_rf1 [expr {$y_rf1 + $bar / 2.0 + 0.2}]
+resistor RF2 $kind $w $bar $x_rf2 [expr {$y_rf2 + $bar / 2.0 + 0.2}]
+set top1 [expr {$y_rf1 + $bar + 0.4}]
+set top2 [expr {$y_rf2 + $bar + 0.4}]
+hwire m2 $top2 $x_rf1 $x_rf2
+vwire m2 $x_rf1 $top2 $top1
+via $x_rf1 $y_rf1 2
+via $x_rf2 $y_rf2 2
+
+# X and Y lines out to Rf, to the Y spine, and up to the capacitors
+hwire m3 $y_x $x_drop [col M1 0]
+hwire m3 $y_rf2 $spine(y) [col M1 1]
+via $spine(y) $y_rf2 3
+extend spine,y $y_rf2
+landing $x_drop $y_x
+
+# ============================================================================
+# Capacitors
+# ============================================================================
+# Bottom plates and the small top plates drop to the top channel on Metal4.
+# X and Y reach their top plates on TopMetal2.
+
+# capacitor placed right of x on the Vmim grid
+proc cap_at {name x} {
+    global cspec cap_y vmim_pitch plate_c
+    lassign $cspec($name) w l
+    set xc [expr {ceil(($x + ($w + 1.2) / 2.0) / $vmim_pitch) * $vmim_pitch}]
+    set yc [expr {ceil(($cap_y + ($l + 1.2) / 2.0) / $vmim_pitch) * $vmim_pitch}]
+    set plate_c($name) [list $xc $yc {*}[cap $name $w $l $xc $yc]]
+    return [expr {$xc + ($w + 1.2) / 2.0}]
+}
+
+# bottom plate tab, its via kept 0.81 um from the MIM (MIM.i)
+proc plate {name net dx} {
+    global cspec plate_c
+    lassign $plate_c($name) xc yc
+    set x [expr {$xc + $dx}]
+    set edge [expr {$yc - ([lindex $cspec($name) 1] + 1.2) / 2.0}]
+    set y [expr {$edge - 0.8}]
+    rect m5 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$edge + 0.3}]
+    via $x $y 4
+    drop $net $x $y C6
+}
+
+# top plate lead on TopMetal2 from the plate's low edge to a landing below
+proc top_lead {name net} {
+    global cap_y plate_c
+    lassign $plate_c($name) xc yc hx hy
+    set y_plate [expr {$yc - $hy + 1.0}]
+    set y [expr {$cap_y - 1.8}]
+    via6 $xc $y_plate
+    vwire m7 $xc $y $y_plate 2.0
+    rect m6 [expr {$xc - 1.0}] [expr {$y - 1.0}] [expr {$xc + 1.0}] [expr {$y + 1.0}]
+    via6 $xc $y
+    rect via5 [expr {$xc - 0.31}] [expr {$y - 0.31}] [expr {$xc + 0.31}] [expr {$y + 0.31}]
+    rect m5 [expr {$xc - 0.41}] [expr {$y - 0.41}] [expr {$xc + 0.41}] [expr {$y + 0.41}]
+    via $xc $y 4 0.4
+    drop $net $xc $y C6
+}
+
+set x_cap 0.0
+foreach name {CC2 CC4 CC5 CR CS CSV} {
+    set x_cap [expr {[cap_at $name $x_cap] + 1.5}]
+}
+set right_edge [expr {max($right_edge, $x_cap)}]
+
+plate CC2 g2  -3.0
+plate CC4 g4  -3.0
+plate CC5 g5  -3.0
+plate CR  vss -3.0
+plate CS  vss -3.0
+plate CSV vss -3.0
+top_lead CR  xr
+top_lead CS  sen
+top_lead CSV g4s
+
+# X: CC2 and CC4 top plates joined on TopMetal2, down to the gate line
+lassign $plate_c(CC2) x2 y2
+lassign $plate_c(CC4) x4 y4
+via6 $x2 $y2
+via6 $x4 $y2
+hwire m7 $y2 $x2 $x4 2.0
+vwire m7 $x_drop $y_x $y2 2.0
+
+# Y: straight up from the M2 drains under CC5
+lassign $plate_c(CC5) x5 y5 hx5
+set x_y5 [col M2B [last M2B]]
+for {set k 3} {$k < [last M2B]} {incr k 4} {
+    if {[col M2B $k] > $x5 - $hx5 + 1.0} {
+        set x_y5 [col M2B $k]
+        break
+    }
+}
+landing $x_y5 [drain_y M2B]
+vwire m7 $x_y5 [drain_y M2B] $y5 2.0
+via6 $x_y5 $y5
+
+# RS stands right of the load array, rfout at its foot and sen at its head
+lassign $rspec(RS) kind w l
+set x_rs [expr {$rl_right + 4.0}]
+set y_rs $track(C1,rfout)
+set yc_rs [expr {$y_rs + $l / 2.0 + 0.24}]
+resistor RS $kind $w $l $x_rs $yc_rs
+via $x_rs $y_rs 2 0.4
+extend C1,rfout $x_rs
+set y_sen [res_end $kind $l $yc_rs 1]
+stack $x_rs $y_sen 2 3
+hook sen $x_rs $y_sen C6
+
+# ============================================================================
+# Tracks, spines and ports
+# ============================================================================
+
+extend C0,vdd5 $right_edge
+extend C0,lout $right_edge
+extend C4,vdd4 $right_edge
+
+# vss spine onto the follower row's top strip
+extend C1,vss [expr {$group_x + 0.3}]
+stack [expr {$group_x + 0.3}] $track(C1,vss) 1 3
+
+draw_tracks
+
+port_label vdda  m1 $stack_x [expr {$yc_pb + 0.5}]
+port_label vss   m1 $stack_x [expr {$yc_n1 + 0.5}]
+port_label rfin  m3 [expr {$x_drop + 0.8}] $y_x
+port_label rfout m3 [expr {[lindex $span(C1,rfout) 1]}] $track(C1,rfout)
+port_label lout  m3 $right_edge $track(C0,lout)
+port_label en    m3 [lindex $span(C6,en) 1] $track(C6,en)
+port_label fc    m3 [lindex $span(C6,fc) 1] $track(C6,fc)
+port_label d2    m4 $spine(d2) [lindex $span(spine,d2) 0]
+port_label b5    m4 $spine(b5) [lindex $span(spine,b5) 0]
+port_label pcas  m4 $spine(pcas) [lindex $span(spine,pcas) 0]
+port_label vdd4  m3 $right_edge $track(C4,vdd4)
+port_label vdd5  m3 $right_edge $track(C0,vdd5)
+
+# ============================================================================
+# Output
+# ============================================================================
+
+select top cell
+gds write $out/isocan_lna.gds
+quit -noprompt
