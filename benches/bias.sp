@@ -1,63 +1,59 @@
-isocan_bias start-up testbench
-
-* ----------------------------------------------------------------------------
+ISOCAN bias bench: reference start-up with the LNA core as load
+* ============================================================================
 * bias.sp : isocan_bias start-up after enable and supply ramp
+* ============================================================================
+.include spice/isocan_lout.sp
+.include benches/fixtures.sp
+
 * ----------------------------------------------------------------------------
-
-* ============================================================================
 * Enable case: steady supply, en from a buffer at 200 ns
-* ============================================================================
+* ----------------------------------------------------------------------------
+VSUP1     vdd1       0  pwl(0 0 20n {vdd})
+VEN       en_source  0  pulse(0 {vdd} 200n 1n 1n 1 2)
+REN       en_source  en_drive  50
+XBUF1     en1  en_drive  vdd1  0  sg13g2_buf_1
+XTIE1     fc1  vdd1  0  sg13g2_tielo
 
-vsup1     vdd1       0  pwl(0 0 20n {vdd})
-ven       en_source  0  pulse(0 {vdd} 200n 1n 1n 1 2)
-rsource   en_source  en_drive  50
-xbuf1     en1  en_drive  vdd1  0  sg13g2_buf_1
-xtie1     fc1  vdd1  0  sg13g2_tielo
+VIDD1     vdd1  vdda1  0
+XBIAS1    vdda1  0  en1  fc1  m2_1  m5_1  pcas_1  isocan_bias
+XLNA1     vdda1  0  rfin1  rfout1  lout1  en1  fc1  d2_1  b5_1  pcasl_1  vdda1  vdda1  isocan_lna
+XLOUT1    lout1  0  isocan_lout
+XMIX1     rfout1  mixer_load
 
-* supply of the block alone
-vidd1     vdd1  vdda1  0
-xdut1     vdda1  0  en1  fc1  m2_1  m5_1  ncas_1  pcas_1  isocan_bias
+* reference lines
+VM2_1     d2_1     m2_1     0
+VM5_1     m5_1     b5_1     0
+VPCAS_1   pcasl_1  pcas_1   0
 
-* amplifier mirror diodes, sized for the node levels at the worst corner
-vm2_1     m2_load1    m2_1        0
-vm5_1     m5_1        m5_load1    0
-vncas_1   ncas_1      ncas_load1  0
-vpcas_1   pcas_load1  pcas_1      0
-xlm2_1    m2_load1    m2_load1    vdd1       vdd1  sg13_lv_pmos  w=10u   l=0.13u  ng=2   as=1.7p    ad=0.95p   ps=13.4u   pd=10.76u
-xlm5_1    m5_load1    m5_load1    0          0     sg13_lv_nmos  w=0.8u  l=1u     ng=1   as=0.272p  ad=0.272p  ps=2.28u   pd=2.28u
-xlnc_1a   ncas_load1  ncas_load1  ncas_mid1  0     sg13_lv_nmos  w=6u    l=1u     ng=2   as=2.04p   ad=1.14p   ps=13.36u  pd=6.76u
-xlnc_1b   ncas_mid1   ncas_mid1   0          0     sg13_lv_nmos  w=6u    l=1u     ng=2   as=2.04p   ad=1.14p   ps=13.36u  pd=6.76u
-xlpc_1a   pcas_load1  pcas_load1  pcas_mid1  vdd1  sg13_lv_pmos  w=60u   l=0.5u   ng=12  as=12.9p   ad=11.4p   ps=75.16u  pd=64.56u
-xlpc_1b   pcas_mid1   pcas_mid1   vdd1       vdd1  sg13_lv_pmos  w=60u   l=0.5u   ng=12  as=12.9p   ad=11.4p   ps=75.16u  pd=64.56u
-
-* ============================================================================
+* ----------------------------------------------------------------------------
 * Ramp case: supply from 0 V over 10 us, en tied high
-* ============================================================================
+* ----------------------------------------------------------------------------
+VSUP2     vdd2  0  pwl(0 0 10u {vdd})
+XTIE2H    en2  vdd2  0  sg13g2_tiehi
+XTIE2L    fc2  vdd2  0  sg13g2_tielo
 
-vsup2     vdd2  0  pwl(0 0 10u {vdd})
-xtie2h    en2  vdd2  0  sg13g2_tiehi
-xtie2l    fc2  vdd2  0  sg13g2_tielo
-xdut2     vdd2  0  en2  fc2  m2_2  m5_2  ncas_2  pcas_2  isocan_bias
+XBIAS2    vdd2  0  en2  fc2  m2_2  m5_2  pcas_2  isocan_bias
+XLNA2     vdd2  0  rfin2  rfout2  lout2  en2  fc2  d2_2  b5_2  pcasl_2  vdd2  vdd2  isocan_lna
+XLOUT2    lout2  0  isocan_lout
+XMIX2     rfout2  mixer_load
 
-vm2_2     m2_load2    m2_2        0
-xlm2_2    m2_load2    m2_load2    vdd2       vdd2  sg13_lv_pmos  w=10u   l=0.13u  ng=2   as=1.7p    ad=0.95p   ps=13.4u   pd=10.76u
-xlm5_2    m5_2        m5_2        0          0     sg13_lv_nmos  w=0.8u  l=1u     ng=1   as=0.272p  ad=0.272p  ps=2.28u   pd=2.28u
-xlnc_2a   ncas_2      ncas_2      ncas_mid2  0     sg13_lv_nmos  w=6u    l=1u     ng=2   as=2.04p   ad=1.14p   ps=13.36u  pd=6.76u
-xlnc_2b   ncas_mid2   ncas_mid2   0          0     sg13_lv_nmos  w=6u    l=1u     ng=2   as=2.04p   ad=1.14p   ps=13.36u  pd=6.76u
-xlpc_2a   pcas_2      pcas_2      pcas_mid2  vdd2  sg13_lv_pmos  w=60u   l=0.5u   ng=12  as=12.9p   ad=11.4p   ps=75.16u  pd=64.56u
-xlpc_2b   pcas_mid2   pcas_mid2   vdd2       vdd2  sg13_lv_pmos  w=60u   l=0.5u   ng=12  as=12.9p   ad=11.4p   ps=75.16u  pd=64.56u
+* reference lines
+VM2_2     d2_2     m2_2     0
+VM5_2     m5_2     b5_2     0
+VPCAS_2   pcasl_2  pcas_2   0
 
-* ============================================================================
+* ----------------------------------------------------------------------------
 * Analysis
-* ============================================================================
+* ----------------------------------------------------------------------------
 * Every node starts at 0 V (uic). Settling is taken from sampled vectors, not
-* from meas, so a missing event shows as a failed check below. The reference
+* from meas, so a missing event leaves the figures unprinted. The reference
 * is ibias_m2, and the band is 10% of its value at the end of each run.
 
 .option method=gear reltol=1e-4
 
 .control
 set num_threads=1
+save v(vdd1) v(en1) v(pcas_1) i(vidd1) i(vm2_1) i(vm5_1) i(vpcas_1) i(vm2_2) i(vm5_2) i(vpcas_2)
 
 * enable case
 tran 0.1n 700n 0 0.2n uic
@@ -71,26 +67,25 @@ let t_set1    = vecmax(t_out)
 let start1    = (t_set1 - t_en)*1e9
 let found1    = (t_en lt 600n)*(t_set1 gt t_en)*(t_set1 lt 600n)*(i_end1 gt 1u)
 
-* enable case diagnostics
-let i_m5      = i(vm5_1)
-let i_ncas    = i(vncas_1)
-let i_pcas    = i(vpcas_1)
-let i_own     = i(vidd1) - i_m5 - i_ncas
-let window    = (time gt 185n)*(time lt 195n)
-let i_off     = vecmax(abs(i(vidd1))*window)*1e6
+* currents at the end of the enable case
 let i_m2_ua   = i_end1*1e6
+let i_m5      = i(vm5_1)
+let i_pcas    = i(vpcas_1)
+let v_pcas    = v(pcas_1)
+let i_supply  = i(vidd1)
 let i_m5_ua   = i_m5[last]*1e6
-let i_ncas_ua = i_ncas[last]*1e6
 let i_pcas_ua = i_pcas[last]*1e6
-let i_own_ua  = i_own[last]*1e6
-echo "enable case: ibias_m2 $&i_m2_ua, ibias_m5 $&i_m5_ua, ibias_ncas $&i_ncas_ua, ibias_pcas $&i_pcas_ua uA"
-echo "enable case: own supply current $&i_own_ua uA active, $&i_off uA in power-down (185 to 195 ns)"
-echo "enable case: ibias_m2 settled $&start1 ns after en"
-foreach out vm5_1 vncas_1 vpcas_1
-  let i_out  = i($out)
-  let t_out  = time*(abs(i_out - i_out[last]) gt 0.1*abs(i_out[last]))
+let v_pcas_v  = v_pcas[last]
+let window    = (time gt 185n)*(time lt 195n)
+let i_off_ua  = vecmax(abs(i_supply)*window)*1e6
+let i_on_ua   = i_supply[last]*1e6
+echo "enable case: analog supply $&i_on_ua uA active, $&i_off_ua uA in power-down (185 to 195 ns)"
+echo "enable case: ibias_pcas node at $&v_pcas_v V"
+foreach line vm5_1 vpcas_1
+  let i_line = i($line)
+  let t_out  = time*(abs(i_line - i_line[last]) gt 0.1*abs(i_line[last]))
   let settle = (vecmax(t_out) - t_en)*1e9
-  echo "enable case: current through $out settled $&settle ns after en"
+  echo "enable case: current through $line settled $&settle ns after en"
 end
 
 * ramp case
@@ -102,12 +97,13 @@ let t_out     = time*(abs(i_ref - i_end2) gt 0.1*abs(i_end2))
 let t_set2    = vecmax(t_out)
 let start2    = (t_set2 - 10u)*1e9
 let found2    = (t_set2 lt 10.9u)*(i_end2 gt 1u)
-let i_m2_ua   = i_end2*1e6
-echo "ramp case: ibias_m2 $&i_m2_ua uA, settled $&start2 ns after the ramp"
+let i_ramp_ua = i_end2*1e6
+echo "ramp case: ibias_m2 $&i_ramp_ua uA, settled $&start2 ns after the ramp"
 
 * figures
 * The enable case lives in plot tran1 once the ramp case has run.
 if tran1.found1 * found2
+  let start_en_ns = tran1.start1
   if tran1.start1 ge start2
     let start_ns = tran1.start1
     let iref_ua  = tran1.i_end1*1e6
@@ -115,8 +111,12 @@ if tran1.found1 * found2
     let start_ns = start2
     let iref_ua  = i_end2*1e6
   end
+  echo "start_en_ns = $&start_en_ns"
   echo "start_ns = $&start_ns"
   echo "iref_ua = $&iref_ua"
+  echo "ibias_m2_ua = $&tran1.i_m2_ua"
+  echo "ibias_m5_ua = $&tran1.i_m5_ua"
+  echo "ibias_pcas_ua = $&tran1.i_pcas_ua"
 else
   echo "no start time: the reference did not settle in one of the cases"
 end

@@ -149,10 +149,14 @@ proc centre {name x y} {
     select clear
 }
 
+# RF devices keep one gate bus only, on the side of their gate pads
+array set gate_side {M1 1 M3 1 M2 1 M4 1 M5 -1 M4C -1}
+set rf_cover 60
+
 # A transistor is placed by the left edge of its active area and its centre
 # line. Even contact columns are its source, odd ones its drain.
 proc mos {name kind x yc {fingers 0} {full 0}} {
-    global spec dev
+    global spec dev gate_side
     lassign $spec($kind) type w l nf
     if {$fingers} { set nf $fingers }
     set pitch  [expr {$l + 0.38}]
@@ -165,12 +169,21 @@ proc mos {name kind x yc {fingers 0} {full 0}} {
     if {$l > 0.5} {
         lassign {70 70} source drain
     } elseif {$nf > 1 && !$full} {
-        lassign {+50 -50} source drain
+        lassign {+40 -40} source drain
     } else {
         lassign {100 100} source drain
     }
-    magic::gencell sg13g2::sg13_lv_$type $name w $w l $l nf $nf guard 0 topc 1 botc 1 \
-        conn_gates 1 viagate 100 viasrc $source viadrn $drain doports 0
+    # Without one bus the box loses 0.19 um (NMOS) or 0.06 um (PMOS, whose
+    # well reaches further) on that side, so its centre moves.
+    lassign {1 1 0} topc botc shift
+    if {[info exists gate_side($kind)]} {
+        set side $gate_side($kind)
+        if {$side > 0} { set botc 0 } else { set topc 0 }
+        set shift [expr {($type eq "nmos" ? 0.095 : 0.03) * $side}]
+    }
+    set cover [expr {[info exists gate_side($kind)] ? $::rf_cover : 100}]
+    magic::gencell sg13g2::sg13_lv_$type $name w $w l $l nf $nf guard 0 topc $topc botc $botc \
+        conn_gates 1 viagate 100 viasrc $source viadrn $drain diffcov $cover doports 0
     if {$nf == 1} {
         # the generator's gate pads alone are under the Metal2 area rule
         foreach side {1 -1} {
@@ -179,7 +192,15 @@ proc mos {name kind x yc {fingers 0} {full 0}} {
             rect m2 [expr {$xg - 0.255}] [expr {$yg - 0.145}] [expr {$xg + 0.255}] [expr {$yg + 0.145}]
         }
     }
-    centre $name [expr {$x + $active / 2.0}] $yc
+    centre $name [expr {$x + $active / 2.0}] [expr {$yc + $shift}]
+    if {$cover < 100} {
+        # the shortened contact strip no longer covers the via ends
+        for {set k 0} {$k <= $nf} {incr k} {
+            set xk [expr {$x + 0.15 + $k * $pitch}]
+            set side [expr {$k % 2 == 0 ? 1 : -1}]
+            rect m1 [expr {$xk - 0.13}] [expr {$yc + $side * 0.5}] [expr {$xk + 0.13}] [expr {$yc + $side * 0.78}]
+        }
+    }
     set dev($name) [dict create type $type w $w l $l nf $nf x0 $x x1 [expr {$x + $active}] yc $yc pitch $pitch]
     return [expr {$x + $active}]
 }
@@ -375,7 +396,9 @@ proc channel {name base nets} {
     global track pitch_track
     set k 0
     foreach net $nets {
-        set track($name,$net) [expr {$base + $k * $pitch_track}]
+        if {$net ne "-"} {
+            set track($name,$net) [expr {$base + $k * $pitch_track}]
+        }
         incr k
     }
     return [expr {$base + ($k - 1) * $pitch_track}]
@@ -459,13 +482,15 @@ proc draw_tracks {} {
 # ============================================================================
 # Rows bottom up: switches and follower (N2), input and aux NMOS (N1), the
 # cascode (Pa), input and aux PMOS (Pb), servo PMOS (Pc) and the PMOS
-# switches (Pd). The bias resistors stand left of the bus, Rf between the
-# bus and M1, and the capacitors form a row on top.
+# switches (Pd). CC5, RB5 and RR hang under the follower row, RPB stands left
+# of the bus, Rf between the bus and M1, and the other capacitors form a row
+# on top with RB2 and RB4 under them. Y, X and the four gate nets keep off
+# the bus.
 
 set gap      0.42
 set bus_x    13.4
 
-set spine_nets {vss y xr g2 d2 pcas pb g4 g4s sen g5 b5 b4 oa outr en enb fc fcb}
+set spine_nets {vss xr d2 pcas pb g4s sen vdda b4 oa outr en enb fc fcb}
 set k 0
 foreach net $spine_nets {
     set spine($net) [expr {$bus_x + 0.6 * $k}]
@@ -480,19 +505,19 @@ set stack_x  [expr {$x_rf2 + 2.5}]
 set group_x  [expr {$stack_x + 0.75}]
 
 # channels, each a list of tracks from the bottom, and the row centres
-set top [channel C0 1.0 {vdd5 lout enb fcb y xr g5 b5 g2 d2 g4 b4 g4s}]
+set top [channel C0 1.0 {g5 - vdd5 lout enb fcb xr b5}]
 set yc_n2 [expr {$top + 2.7}]
-set top [channel C1 [expr {$yc_n2 + 2.05}] {vss en fc enb g5 outr rfout xr b4 oa g4s}]
+set top [channel C1 [expr {$yc_n2 + 2.05}] {vss en fc enb fcb vdda outr - rfout - xr b4 oa g4s}]
 set yc_n1 [expr {$top + 2.0}]
 channel C2 [expr {$yc_n1 + 3.0}] {en}
 set yc_pa [expr {$yc_n1 + 6.0}]
 set top [channel C3 [expr {$yc_pa + 1.7}] {a4 d2 b4}]
 set yc_pb [expr {max($top + 1.7, $yc_pa + 5.0)}]
-set top [channel C4 [expr {$yc_pb + 2.05}] {vdda g2 g4 vdd4 oa g4s tail pcas}]
+set top [channel C4 [expr {$yc_pb + 2.05}] {vdda vdd4 oa g4s tail pcas}]
 set yc_pc [expr {$top + 1.7}]
-set top [channel C5 [expr {$yc_pc + 1.7}] {sen outr pb enb fcb g2 d2 g4 b4 g4s g5 b5 pcas}]
+set top [channel C5 [expr {$yc_pc + 1.7}] {sen outr pb enb fcb - g2 - d2 - g4 - b4 g4s pcas}]
 set yc_pd [expr {$top + 2.7}]
-set top [channel C6 [expr {$yc_pd + 1.7}] {en fc fcb g2 g4 g5 xr sen g4s vss}]
+set top [channel C6 [expr {$yc_pd + 1.7}] {en fc fcb d2 g4s xr sen vss}]
 set cap_y [expr {$top + 2.0}]
 
 # ============================================================================
@@ -529,10 +554,15 @@ foreach {name source drain gate} $pins {
     set pin($name) [list $source $drain $gate]
 }
 
-# a row of switches, source and drain hooked below, gate above
+# A row of switches, source and drain hooked below, gate above. A dash
+# leaves room for a riser, and Y is routed on its own.
 proc switches {names x yc below above strip rail} {
     global pin gap
     foreach name $names {
+        if {$name eq "-"} {
+            set x [expr {$x + 0.6}]
+            continue
+        }
         set x [expr {[mos $name $name $x $yc] + $gap + 0.3}]
         pads $name
         lassign $pin($name) source drain gate
@@ -541,7 +571,9 @@ proc switches {names x yc below above strip rail} {
         } else {
             hook $source [col $name 0] [expr {$yc + 0.13}] $below
         }
-        hook $drain [col $name 1] [expr {$yc - 0.13}] $below
+        if {$drain ne "y"} {
+            hook $drain [col $name 1] [expr {$yc - 0.13}] $below
+        }
         set xg [expr {([col $name 0] + [col $name 1]) / 2.0}]
         gate_pad $name $xg 1
         hook $gate $xg [gate_y $name 1] $above
@@ -553,11 +585,21 @@ proc switches {names x yc below above strip rail} {
 # N2: switches, follower and load
 # ============================================================================
 
-set small_n {SFC_2N SFC_4N SFC_SN SFC_5N SPD_Y SPD_XR SPD_G5 SPD_B5 INVEN_N INVFC_N}
+set small_n {SPD_XR SPD_Y - SPD_B5 INVEN_N INVFC_N SFC_5N SPD_G5}
 set strip_n2 [expr {$yc_n2 - 2.05}]
 set x [switches $small_n $group_x $yc_n2 C0 C1 $strip_n2 vss]
 set n2_split $x
-set x [expr {$x + 1.5}]
+
+# g5's PMOS switch in its own well beside the NMOS ones
+set x [expr {$x + 2.6}]
+set isl_left $x
+set x [switches {SFC_5P} $x $yc_n2 C0 C1 $strip_n2 vdda]
+set isl_right [expr {$x - $gap - 0.3}]
+group_ring nsc $isl_left $isl_right $yc_n2
+rect nwell [expr {$isl_left - 1.35}] [expr {$yc_n2 - 2.6}] [expr {$isl_right + 1.35}] [expr {$yc_n2 + 2.6}]
+stack [expr {$isl_right + 0.75}] [expr {$yc_n2 + 1.0}] 1 3
+hook vdda [expr {$isl_right + 0.75}] [expr {$yc_n2 + 1.0}] C1
+set x [expr {$isl_right + 2.6}]
 
 # ----------------------------------------------------------------------------
 # Follower with its replica between the halves
@@ -583,8 +625,8 @@ foreach name {M5A M5B} {
     for {set k 1} {$k <= [last $name]} {incr k 4} {
         hook vdd5 [col $name $k] [drain_y $name] C0
     }
-    gate_pad $name [col $name 2] 1
-    hook g5 [col $name 2] [gate_y $name 1] C1
+    gate_pad $name [col $name 3] -1
+    hook g5 [col $name 3] [gate_y $name -1] C0
 }
 bands M5R
 hook outr [col M5R 2] [source_y M5R] C1
@@ -791,6 +833,7 @@ foreach {name first} {M2A 3 M2B 1} {
         set xk [col $name $k]
         if {$xk > [col M1 0] + 0.3 && $xk < [col M1 [last M1]] - 0.3 && $xk < $pa_left - 0.6} {
             link $xk [drain_y M1] [drain_y $name]
+            lappend y_links $xk
         }
     }
 }
@@ -804,10 +847,8 @@ vwire m3 $xd [gate_y MD2 -1] [drain_y MD2]
 hook d2 $xd [drain_y MD2] C3
 
 # g2 and g4 gate lines
-set y_g [gate_line {M2A M2B}]
-hook g2 [col M2A 2] $y_g C4
-set y_g [gate_line {M4A M4B}]
-hook g4 [col M4A 2] $y_g C4
+set y_g2 [gate_line {M2A M2B}]
+set y_g4 [gate_line {M4A M4B}]
 
 # a4, vdd4, and the aux replica
 foreach name {M4A M4B} {
@@ -856,19 +897,32 @@ set right_edge [expr {max($right_edge, $pc_right + 2.0)}]
 # Pd: PMOS switches and inverters
 # ============================================================================
 
-set small_p {SFC_2P SFC_4P SFC_SP SFC_5P SPD_D2 SPD_G2 SPD_B4 SPD_G4 SPD_G4S SPD_PB SPD_PBF INVEN_P INVFC_P}
+# The g2 switches sit under M2's gate line and the g4 ones under M4's, so
+# each gate net rises straight to its capacitor. The NMOS halves of the
+# fast-charge gates stand beside them, out of the well.
+set small_p {SPD_D2 SPD_B4 SPD_G4S SPD_PB SPD_PBF INVEN_P INVFC_P SFC_SP SPD_G2 SFC_2P}
 set x [switches $small_p $group_x $yc_pd C5 C6 [expr {$yc_pd - 2.05}] vdda]
+set x [expr {max($x, [col M4A 3] - 0.66 - 1.53)}]
+set x [switches {SPD_G4 SFC_4P} $x $yc_pd C5 C6 [expr {$yc_pd - 2.05}] vdda]
 set pd_right [expr {$x - $gap - 0.3}]
 group_ring nsc $group_x $pd_right $yc_pd
+
+set nd_left [expr {$pd_right + 3.4}]
+set x [switches {SFC_2N SFC_SN SFC_4N} $nd_left $yc_pd C5 C6 [expr {$yc_pd - 2.05}] vss]
+set nd_right [expr {$x - $gap - 0.3}]
+group_ring psc $nd_left $nd_right $yc_pd
+stack [expr {$nd_right + 0.75}] $yc_pd 1 3
+hook vss [expr {$nd_right + 0.75}] $yc_pd C6
 
 # rings joined on Metal1
 tap_strip psc $stack_x [expr {$yc_n2 + 2.05}] $stack_x [expr {$yc_n1 - 2.05}]
 tap_strip nsc $stack_x [expr {$yc_pb + 2.05}] $stack_x [expr {$yc_pd - 2.05}]
 tap_strip nsc [expr {$pa_left - 0.75}] [expr {$yc_pa + 2.05}] [expr {$pa_left - 0.75}] [expr {$yc_pb - 2.05}]
 
-# one well over every PMOS row
+# one well over every PMOS row, cut back beside the NMOS switches
 set well_right [expr {max($pa_right, $m4_right, $pc_right, $pd_right) + 1.5}]
-rect nwell [expr {$stack_x - 0.6}] [expr {$yc_pa - 2.55}] $well_right [expr {$yc_pd + 2.55}]
+rect nwell [expr {$stack_x - 0.6}] [expr {$yc_pa - 2.55}] $well_right [expr {$yc_pc + 2.55}]
+rect nwell [expr {$stack_x - 0.6}] [expr {$yc_pc + 2.0}] [expr {$pd_right + 1.35}] [expr {$yc_pd + 2.55}]
 
 # ============================================================================
 # Bias resistors and Rf
@@ -877,11 +931,7 @@ rect nwell [expr {$stack_x - 0.6}] [expr {$yc_pa - 2.55}] $well_right [expr {$yc
 
 #             name   bottom  top
 set field {
-              RR     y       xr
-              RB2    d2      g2
               RPB    pb      pcas
-              RB4    g4s     g4
-              RB5    b5      g5
 }
 set k 0
 foreach {name bottom upper} $field {
@@ -898,7 +948,7 @@ foreach {name bottom upper} $field {
     }
     incr k
 }
-set field_top [expr {2.0 + 0.6 * ($k - 1) + [lindex $rspec(RB2) 2] + 0.48}]
+set field_top [expr {2.0 + 0.6 * ($k - 1) + [lindex $rspec(RPB) 2] + 0.48}]
 tap_ring psc -0.4 0.8 [expr {1.0 + 2.0 * ($k - 1) + 1.4}] [expr {$field_top + 1.2}]
 set y_tie [expr {$field_top + 1.2}]
 hwire m3 $y_tie [expr {1.0 + 2.0 * ($k - 1) + 1.4}] $spine(vss)
@@ -920,12 +970,9 @@ vwire m2 $x_rf1 $top2 $top1
 via $x_rf1 $y_rf1 2
 via $x_rf2 $y_rf2 2
 
-# X and Y lines out to Rf, to the Y spine, and up to the capacitors
+# X and Y lines out to Rf
 hwire m3 $y_x $x_drop [col M1 0]
-hwire m3 $y_rf2 $spine(y) [col M1 1]
-via $spine(y) $y_rf2 3
-extend spine,y $y_rf2
-landing $x_drop $y_x
+hwire m3 $y_rf2 $x_rf2 [col M1 1]
 
 # ============================================================================
 # Capacitors
@@ -971,15 +1018,50 @@ proc top_lead {name net} {
     drop $net $xc $y C6
 }
 
-set x_cap 0.0
-foreach name {CC2 CC4 CC5 CR CS CSV} {
+# ----------------------------------------------------------------------------
+# CC2 and CC4 over their gate risers
+# ----------------------------------------------------------------------------
+# Each gate line rises on Metal5 straight into its capacitor's bottom plate,
+# collecting its switches' track on the way. Each bias resistor hangs under
+# its capacitor as two bars, heads down.
+set x_g2 [col SFC_2P 1]
+set x_g4 [col SFC_4P 1]
+set xc2 [expr {round(($x_g2 - 7.0) / $vmim_pitch) * $vmim_pitch}]
+set xc4 [expr {ceil(max($xc2 + 22.7, $x_g4 - 8.0) / $vmim_pitch) * $vmim_pitch}]
+foreach {name xc} [list CC2 $xc2 CC4 $xc4] {
+    lassign $cspec($name) w l
+    set yc [expr {ceil(($cap_y + ($l + 1.2) / 2.0) / $vmim_pitch) * $vmim_pitch}]
+    set plate_c($name) [list $xc $yc {*}[cap $name $w $l $xc $yc]]
+}
+set x_cap [expr {$xc4 + ([lindex $cspec(CC4) 0] + 1.2) / 2.0 + 1.5}]
+foreach name {CR CS CSV} {
     set x_cap [expr {[cap_at $name $x_cap] + 1.5}]
 }
 set right_edge [expr {max($right_edge, $x_cap)}]
 
-plate CC2 g2  -3.0
-plate CC4 g4  -3.0
-plate CC5 g5  -3.0
+foreach {name net x y_gate side} [list CC2 g2 $x_g2 $y_g2 -1 CC4 g4 $x_g4 $y_g4 1] {
+    lassign $plate_c($name) xc yc
+    set edge [expr {$yc - ([lindex $cspec($name) 1] + 1.2) / 2.0}]
+    stack $x $y_gate 3 5
+    stack $x $track(C5,$net) 3 5
+    vwire m5 $x $y_gate [expr {$edge + 0.3}]
+
+    lassign $rspec([dict get {g2 RB2 g4 RB4} $net]) kind w l
+    set bar [expr {$l / 2.0}]
+    set y_head [expr {$cap_y - 0.5}]
+    set yc_r [expr {$y_head + $bar / 2.0 + 0.24}]
+    set x_a [expr {$x + 1.5 * $side}]
+    set x_b [expr {$x + 3.5 * $side}]
+    resistor ${name}_RA $kind $w $bar $x_a $yc_r
+    resistor ${name}_RB $kind $w $bar $x_b $yc_r
+    hwire m2 [res_end $kind $bar $yc_r 1] $x_a $x_b
+    via $x_a $y_head 2 0.4
+    via $x_b $y_head 2 0.4
+    hwire m3 $y_head $x_a $x
+    stack $x $y_head 3 5
+    cut $x_b $y_head 3
+    drop [dict get {g2 d2 g4 g4s} $net] $x_b $y_head C6
+}
 plate CR  vss -3.0
 plate CS  vss -3.0
 plate CSV vss -3.0
@@ -987,26 +1069,92 @@ top_lead CR  xr
 top_lead CS  sen
 top_lead CSV g4s
 
+# ----------------------------------------------------------------------------
+# CC5 and RB5 under the follower row
+# ----------------------------------------------------------------------------
+# The top plate takes Y on TopMetal2 from an M1 drain link. The bottom plate
+# and RB5 rise from below into the g5 track, which nothing else crosses
+# there, and RB5's b5 head joins M5R's own b5 hook.
+set x_rb2 [col M5R 1]
+set x_rb1 [expr {$x_rb2 - 2.0}]
+lassign $cspec(CC5) w l
+set x5 [expr {floor(($x_rb1 - 1.3 - ($w + 1.2) / 2.0) / $vmim_pitch) * $vmim_pitch}]
+set y5 [expr {floor((-0.5 - ($l + 1.2) / 2.0) / $vmim_pitch) * $vmim_pitch}]
+lassign [cap CC5 $w $l $x5 $y5] hx5 hy5
+set edge [expr {$y5 + ($l + 1.2) / 2.0}]
+# plate tab clear of the other g5 risers
+set xt [expr {$x5 + $hx5 - 1.0}]
+set near 1
+while {$near} {
+    set near 0
+    foreach other [concat $cuts(C0,g5) $x_rb1] {
+        if {abs($other - $xt) < 0.6} { set near 1 }
+    }
+    if {$near} { set xt [expr {$xt - 0.1}] }
+}
+rect m5 [expr {$xt - 0.3}] [expr {$edge - 0.3}] [expr {$xt + 0.3}] [expr {$edge + 1.1}]
+via $xt [expr {$edge + 0.8}] 4
+drop g5 $xt [expr {$edge + 0.8}] C0
+
+set x_y5 [col M1 [last M1]]
+foreach k $y_links {
+    if {abs($k - $x5) < abs($x_y5 - $x5)} { set x_y5 $k }
+}
+landing $x_y5 [drain_y M1]
+vwire m7 $x_y5 [drain_y M1] [expr {$y5 + $hy5 - 1.0}] 2.0
+via6 $x_y5 [expr {$y5 + $hy5 - 1.0}]
+
+# RB5 as two bars in series, heads up
+lassign $rspec(RB5) kind w l
+set bar [expr {$l / 2.0}]
+set y_head -1.0
+set yc_rb [expr {$y_head - $bar / 2.0 - 0.24}]
+resistor RB5A $kind $w $bar $x_rb1 $yc_rb
+resistor RB5B $kind $w $bar $x_rb2 $yc_rb
+hwire m2 [res_end $kind $bar $yc_rb -1] $x_rb1 $x_rb2
+foreach {net xr} [list g5 $x_rb1 b5 $x_rb2] {
+    via $xr $y_head 2 0.4
+    drop $net $xr $y_head C0
+    cut $xr $y_head 3
+}
+
 # X: CC2 and CC4 top plates joined on TopMetal2, down to the gate line
 lassign $plate_c(CC2) x2 y2
 lassign $plate_c(CC4) x4 y4
 via6 $x2 $y2
 via6 $x4 $y2
-hwire m7 $y2 $x2 $x4 2.0
-vwire m7 $x_drop $y_x $y2 2.0
-
-# Y: straight up from the M2 drains under CC5
-lassign $plate_c(CC5) x5 y5 hx5
-set x_y5 [col M2B [last M2B]]
-for {set k 3} {$k < [last M2B]} {incr k 4} {
-    if {[col M2B $k] > $x5 - $hx5 + 1.0} {
-        set x_y5 [col M2B $k]
-        break
-    }
+# X rises on TopMetal2 from a point of M1's gate line clear of the Y links
+# and of the Y landing
+set x_lx [col M1 0]
+foreach k $y_links {
+    set xk [expr {$k + 1.02}]
+    if {$xk < $x_y5 - 3.7 && abs($xk - $x2) < abs($x_lx - $x2)} { set x_lx $xk }
 }
-landing $x_y5 [drain_y M2B]
-vwire m7 $x_y5 [drain_y M2B] $y5 2.0
-via6 $x_y5 $y5
+landing $x_lx $y_x
+vwire m7 $x_lx $y_x $y2 2.0
+hwire m7 $y2 [expr {min($x_lx, $x2)}] $x4 2.0
+
+# ----------------------------------------------------------------------------
+# SPD_Y and RR on one Y riser under M1
+# ----------------------------------------------------------------------------
+set x_yr [expr {[col SPD_Y 1] + 0.6}]
+set x_xr [col SPD_XR 1]
+hwire m3 [expr {$yc_n2 - 0.13}] [col SPD_Y 1] $x_yr
+vwire m4 $x_yr $y_head [drain_y M1]
+foreach y [list $y_head [expr {$yc_n2 - 0.13}] [drain_y M1]] {
+    cut $x_yr $y 3
+}
+
+lassign $rspec(RR) kind w l
+set bar [expr {$l / 2.0}]
+set yc_rr [expr {$y_head - $bar / 2.0 - 0.24}]
+resistor RRA $kind $w $bar $x_yr $yc_rr
+resistor RRB $kind $w $bar $x_xr $yc_rr
+hwire m2 [res_end $kind $bar $yc_rr -1] $x_xr $x_yr
+via $x_yr $y_head 2 0.4
+via $x_xr $y_head 2 0.4
+drop xr $x_xr $y_head C0
+cut $x_xr $y_head 3
 
 # RS stands right of the load array, rfout at its foot and sen at its head
 lassign $rspec(RS) kind w l
@@ -1028,9 +1176,11 @@ extend C0,vdd5 $right_edge
 extend C0,lout $right_edge
 extend C4,vdd4 $right_edge
 
-# vss spine onto the follower row's top strip
+# vss spine onto the follower row's top strips, across the PMOS switch well
 extend C1,vss [expr {$group_x + 0.3}]
 stack [expr {$group_x + 0.3}] $track(C1,vss) 1 3
+extend C1,vss [expr {$m5_left - 0.75}]
+stack [expr {$m5_left - 0.75}] $track(C1,vss) 1 3
 
 draw_tracks
 
@@ -1042,7 +1192,7 @@ port_label lout  m3 $right_edge $track(C0,lout)
 port_label en    m3 [lindex $span(C6,en) 1] $track(C6,en)
 port_label fc    m3 [lindex $span(C6,fc) 1] $track(C6,fc)
 port_label d2    m4 $spine(d2) [lindex $span(spine,d2) 0]
-port_label b5    m4 $spine(b5) [lindex $span(spine,b5) 0]
+port_label b5    m3 [lindex $span(C0,b5) 0] $track(C0,b5)
 port_label pcas  m4 $spine(pcas) [lindex $span(spine,pcas) 0]
 port_label vdd4  m3 $right_edge $track(C4,vdd4)
 port_label vdd5  m3 $right_edge $track(C0,vdd5)
