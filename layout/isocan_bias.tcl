@@ -51,24 +51,26 @@ set mos_table {
        START_PULL    nmos   1      1      1
 }
 
-# Rs (w = 2 um, l = 43 um) is seven bars in series, so that it fits beside
-# the switches
-#      name          w      l
+# Rs is six rsil bars laid flat beside the switches, with one rppd bar in
+# the middle of the chain. Silicided poly rises with temperature at about
+# the rate that the mobility falls, and the rppd share lets the current
+# rise a little towards 85 C, where the gain is lowest.
+#      name          kind   w      l
 set res_table {
-       RS1           2      6.145
-       RS2           2      6.145
-       RS3           2      6.145
-       RS4           2      6.145
-       RS5           2      6.145
-       RS6           2      6.145
-       RS7           2      6.145
+       RS1           rsil   0.5    36.9
+       RS2           rsil   0.5    36.9
+       RS3           rsil   0.5    36.9
+       RS4           rsil   0.5    36.9
+       RS5           rsil   0.5    36.9
+       RS6           rsil   0.5    36.9
 }
+set rs_rppd {RS7 rppd 1 4.6}
 
 foreach {name type w l nf} $mos_table {
     set spec($name) [list $type $w $l $nf]
 }
-foreach {name w l} $res_table {
-    set rspec($name) [list $w $l]
+foreach {name kind w l} [concat $res_table $rs_rppd] {
+    set rspec($name) [list $kind $w $l]
 }
 
 # ============================================================================
@@ -186,11 +188,16 @@ proc gate_stub {name x side track_y} {
     vwire m2 $x $y $track_y
 }
 
-proc resistor {name x yc} {
+# a resistor bar, turned to lie along x unless upright
+proc resistor {name x yc {upright 0}} {
     global rspec
-    lassign $rspec($name) w l
+    lassign $rspec($name) kind w l
     box 0 0 0 0
-    magic::gencell sg13g2::rppd $name w $w l $l nx 1 bar 0 guard 0 doports 0
+    magic::gencell sg13g2::$kind $name w $w l $l nx 1 bar 0 guard 0 doports 0
+    if {!$upright} {
+        select cell $name
+        rotate 90
+    }
     centre $name $x $yc
 }
 
@@ -310,26 +317,38 @@ foreach {name drain gate} $small_n {
 }
 tap_strip psc $x $y_t1 $x [expr {$y_small + 1.1}]
 
-# Rs in series beside the switches, RS1 on vss and RS7 on sense
-set y_rs   [expr {$y_t1 + 4.6}]
-set head   [expr {6.145 / 2.0 + 0.24}]
-set y_low  [expr {$y_rs - $head}]
-set y_high [expr {$y_rs + $head}]
+# Rs chain, folded so that both of its ends sit at its left edge: the
+# bottom bar drops to the vss strip, the top bar lies on the sense track.
+# The rppd bar stands right of the chain, in place of the jumper between
+# the third and fourth bars.
+set bar_pitch 1.1
+set bars      [expr {[llength $res_table] / 4}]
+set x_rs      [expr {$x + 1.0}]
 set k 0
-foreach {name w l} $res_table {
-    set xr($k) [expr {$x + 3.0 + 4.0 * $k}]
-    resistor $name $xr($k) $y_rs
-    if {$k > 0} {
-        hwire m2 [expr {$k % 2 ? $y_high : $y_low}] $xr([expr {$k - 1}]) $xr($k) 0.3
+foreach {name kind w l} $res_table {
+    set yr($k) [expr {$ytrack(sense,d) - ($bars - 1 - $k) * $bar_pitch}]
+    resistor $name [expr {$x_rs + $l / 2.0 + 0.35}] $yr($k)
+    set xr_left  [expr {$x_rs + 0.15}]
+    set xr_right [expr {$x_rs + $l + 0.55}]
+    if {$k > 0 && $k != 3} {
+        set xj [expr {$k % 2 ? $xr_right : $xr_left}]
+        vwire m2 $xj $yr([expr {$k - 1}]) $yr($k) 0.3
     }
     incr k
 }
-vwire m2 $xr(0) $y_low $y_t1
-cut via1 $xr(0) $y_t1
-set x_end(sense,d) $xr(6)
-cut via2 $xr(6) $y_high
-vwire m3 $xr(6) $y_high $ytrack(sense,d)
-cut via2 $xr(6) $ytrack(sense,d)
+lassign $rs_rppd name kind w l
+set x_p    [expr {$xr_right + 2.0}]
+set y_p    [expr {($yr(0) + $yr(5)) / 2.0}]
+set y_plow [expr {$y_p - $l / 2.0 - 0.24}]
+set y_phi  [expr {$y_p + $l / 2.0 + 0.24}]
+resistor $name $x_p $y_p 1
+hwire m2 $yr(2) $xr_right $x_p 0.3
+vwire m2 $x_p $yr(2) [expr {$y_plow + 0.15}] 0.3
+hwire m2 $yr(3) $xr_right $x_p 0.3
+vwire m2 $x_p $yr(3) [expr {$y_phi - 0.15}] 0.3
+vwire m2 $xr_left $yr(0) $y_t1
+cut via1 $xr_left $y_t1
+set x_end(sense,d) $xr_left
 
 foreach key [array names x_end *,*] {
     lassign [split $key ,] net side

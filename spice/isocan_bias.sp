@@ -29,7 +29,13 @@ Xcore_p2      pbias    pbias   vdda   vdda  sg13_lv_pmos  w=60u   l=1u     ng=12
 Xcore_n1      ncore    ncore   vss    vss   sg13_lv_nmos  w=4u    l=4u     ng=2   as=1.36p   ad=0.76p   ps=9.36u   pd=4.76u    ; 2 units, V_GS - V_T about 0.4 V
 Xcore_n2      pbias    ncore   sense  vss   sg13_lv_nmos  w=16u   l=4u     ng=8   as=3.64p   ad=3.04p   ps=23.64u  pd=19.04u   ; 8 units, K = 4
 
-Xres_1        sense    vss     vss   rppd  w=2u  l=43u  b=0   ; Rs, about 5.8 kohm, wide against its own mismatch
+Xres_1        sense    rs_1    vss   rsil  w=0.5u  l=36.9u  b=0   ; Rs, 4.4 kohm in all, 3 kohm of rsil
+Xres_2        rs_1     rs_2    vss   rsil  w=0.5u  l=36.9u  b=0
+Xres_3        rs_2     rs_p    vss   rsil  w=0.5u  l=36.9u  b=0
+Xres_p        rs_p     rs_3    vss   rppd  w=1u    l=4.6u   b=0   ; 1.3 kohm of rppd
+Xres_4        rs_3     rs_4    vss   rsil  w=0.5u  l=36.9u  b=0
+Xres_5        rs_4     rs_5    vss   rsil  w=0.5u  l=36.9u  b=0
+Xres_6        rs_5     vss     vss   rsil  w=0.5u  l=36.9u  b=0
 
 * ----------------------------------------------------------------------------
 * Start-up
