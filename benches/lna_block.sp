@@ -7,9 +7,9 @@ ISOCAN LNA core bench: gain at 4.5 GHz with ideal bias currents
 .include spice/isocan_lout.sp
 .include benches/fixtures.sp
 
-.param ibias_m2   = 60u
-.param ibias_m5   = 60u
-.param ibias_pcas = 24u
+.param ibias_m2   = 91u
+.param ibias_m5   = 82u
+.param ibias_pcas = 37u
 
 VDDA   vdda  0     {vdd}
 VEN    en    0     {vdd}

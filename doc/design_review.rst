@@ -2,10 +2,10 @@
 ISOCAN design review
 =====================
 
-The plan was reviewed before design work by reviewers who had no part in it, working by reading and arithmetic on concrete cases. A second set of cases from a later reading of the plan is entered as Q1 and Q2. Each case is listed with the fix taken and the test or run that covers it. Where the covering part is not built yet, the case stands on the pending list (signoff/pending).
+The plan was reviewed before design work by reviewers who had no part in it, working by reading and arithmetic on concrete cases. A second set of cases from a later reading of the plan is entered as Q1 and Q2. The first cut on transistors was then read as a design review (S1 to S6), and the revised architecture by one more reviewer (T1 to T5). The revision built here was reviewed once more before it was built (section 3). Each case is listed with the fix taken and the test or run that covers it. Where the covering part is not built yet, the case stands on the pending list (signoff/pending).
 
-1. Cases
-========
+1. Review of the plan
+=====================
 
 The table below holds every case that held for the plan.
 
@@ -68,3 +68,131 @@ The table below holds every case that held for the plan.
      - risks nf_mismatch
      - Partly fixed. Eight-finger replicas cut the worst of 20 samples at tt from 0.67 to 0.23 (2 samples above 0.2, in the sign-off run of 2026-12-24). A slow loop steering M4's gate bias to hold V(rfout) at the replica level is not built yet.
      - Own row aux_balance_mismatch, open and listed.
+
+2. Review of the first cut
+==========================
+
+The first cut met its function at tt but missed gain and S11 at the slow corners. The cases below were measured on its schematic, and each names the fix in the design as drawn. The extracted figures come from `signoff sim signoff/isocan.toml ac sp --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` on commit "Rs of rsil with an rppd share" of 2026-12-24, with both blocks drawn and extracted (parasitics = "c").
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - S1
+     - V(Y)/V(X) had a single pole at 3.1 GHz at ss_cold, and the follower's input was about half of C_Y.
+     - blocks gain
+     - M5 cut from 72 um to 44 um with CC5 at 1.0 pF, Y kept short in the layout, and a reference that no longer falls at cold. Extracted, |V(Y)/V(X)| at 5.8 GHz is 3.70 at ss_cold (at least 3.2 asked) and the Y pole lies at 4.08 GHz there.
+     - gain row at every corner. The ac bench prints a1_100m, a1_5g8 and y_pole_ghz. It does not print C_Y at 4.5 GHz, which is listed in signoff/pending.
+   * - S2
+     - M3, M3c and M4 ran below vdss at ss_cold and tt.
+     - blocks gain, risks nf
+     - Option a: M3c removed, M4c kept, M4 and M4c widened, and a slow servo holds V(rfout) at the follower replica. The RL unit takes rhigh, which holds V(rfout) down at ff_hot.
+     - `make op` (doc/op.md) gives vds - vdss of every RF device at five corners on the schematic and a gm sweep where the margin is short.
+   * - S3
+     - Gain sigma 0.39 dB at tt and 0.90 dB at ss_cold over mismatch, worst sample 7.2 dB.
+     - blocks gain over mismatch
+     - Beta multiplier of 2 um by 4 um units with I Rs near 0.2 V, PMOS units of four fingers, shared self-cascode sinks.
+     - Own rows bias_spread (20 samples, sigma/mean) and gain_mismatch (20 samples at tt and ss_cold).
+   * - S4
+     - S11 -7.53 dB at tt and -6.35 dB at ss_hot with C_X of 510 fF.
+     - blocks s11
+     - C_X is bounded by R_in. Extracted, S11 is -8.23 dB at ss_hot, the worst corner, with C_X of 532 fF there.
+     - s11 row at every corner, ac bench cx_ff.
+   * - S5
+     - mu' is 1.02 at 20 GHz at every corner.
+     - risks mu_prime once extracted
+     - None in the design. Extracted, mu' is 1.0154 at ss_cold and at 20 GHz, and mu is 1.180 at ff_hot.
+     - mu and mu_prime rows. The sp bench prints mu_min_ghz and mu_prime_min_ghz.
+   * - S6
+     - The ac bench read currents and gm through device probes, which extraction removes.
+     - blocks aux balance once drawn
+     - M4's source and M5's drain are ports (vdd4, vdd5), so I4 and I5 are supply currents. I3 follows from the current law at rfout, as I4 + I5 less the RL current read across the output inductor's 8.5 ohm. Device probes stay in `make op`.
+     - aux_balance rows on the extracted netlists.
+   * - T1
+     - The 700 fF C_X budget does not hold at R_in near 111 ohm.
+     - blocks s11
+     - As S4. The V(X) cap was removed.
+     - s11 row, cx_ff.
+   * - T2
+     - Dropping M3c costs gain and balance.
+     - blocks gain, aux balance
+     - The Miller part of Cgd3 is carried in C_X, M5 and I5 hold the output conductance, and the balance servo replaces the replica's accuracy.
+     - gain and aux balance rows at every corner and over mismatch.
+   * - T3
+     - A PMOS follower has no window at ss_cold.
+     - blocks every row
+     - Option b not taken.
+     - None needed.
+   * - T4
+     - A Y pole above the band cannot be reached.
+     - blocks gain
+     - The target is |A1(5.8 GHz)| of at least 3.2 at ss_cold, met at 3.70 extracted.
+     - ac bench a1_5g8, gain row.
+   * - T5
+     - The beta multiplier's core sets the spread.
+     - blocks gain over mismatch
+     - As S3, and the start-up kept within 100 ns (worst 50 ns extracted in the bias block's own sign-off).
+     - bias_spread, bias_start_fast and the bias block's bias_start row.
+
+3. Review of the revision
+=========================
+
+The revised plan (uncascoded M3, a balance servo on M4's gate, the beta multiplier of section 5.8) was given with the specification to one reviewer who had no part in it, before it was built. The reviewer's full text was not kept. The findings below are entered from the notes taken when it was read, each with its response.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 35 25
+
+   * - Case
+     - Finding
+     - Response
+     - Covered by
+   * - V1
+     - The servo's loop stability and phase margin were not shown.
+     - A step bench drives 100 uA into rfout and measures settling and overshoot.
+     - Own rows servo_settle (at most 200 ns) and servo_overshoot (at most 0.25) at every corner.
+   * - V2
+     - The servo may settle more slowly than the wake-up allows.
+     - The servo's node is preset during fast-charge, and the wake bench measures the gain error from READY on.
+     - ready and wake_gain rows.
+   * - V3
+     - The servo's accuracy rests on the M5 to M5r ratio, which channel-length modulation moves.
+     - M5 is 11 times M5r (doc/failures.md, finding 13).
+     - aux_balance rows, crossings run.
+   * - V4
+     - M4c may leave saturation at ff_hot.
+     - M4 and M4c widened and the RL unit given rhigh (finding 15). The margin at ff_hot is in doc/op.md.
+     - `make op`.
+   * - V5
+     - C_X and the match need margin for extraction.
+     - The schematic was aimed at -8 dB before drawing. Extracted S11 is -8.23 dB at worst.
+     - s11 row.
+   * - V6
+     - mu may fall with extraction.
+     - As S5.
+     - mu and mu_prime rows.
+   * - V7
+     - Gain at ss_cold may stay under 10 dB.
+     - The reference's resistor was changed to rsil with an rppd share (finding 21), which lifts the current at cold.
+     - gain row, gain_mismatch.
+   * - V8
+     - The bias spread target needs a measured core.
+     - bias_spread row on the bias bench.
+     - bias_spread.
+   * - V9
+     - The power budget must carry the servo and the higher currents.
+     - Active power at tt is measured by the wake bench.
+     - power row.
+   * - V10
+     - In power-down the servo's OTA load can clamp M4's gate and draw current.
+     - Confirmed: 141 uA at ff_hot on the schematic. A footer switch opens the OTA's load in power-down (finding 19).
+     - pd_current row at ff_hot.
+   * - V11
+     - Every row must run on the extracted netlists.
+     - Both blocks carry layout keys with parasitics = "c", and every bench runs on them.
+     - The sign-off run.

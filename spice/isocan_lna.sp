@@ -14,7 +14,7 @@ XM2   y     g2    vdda  vdda  sg13_lv_pmos w=68u l=0.13u ng=34 as=13.5p ad=12.9p
 XRF   rfin  y     vss   rsil w=1u l=111u b=0                                                      ; 790 ohm, large |A1| for gain, R_in above 50 ohm for the L match
 XCC2  rfin  g2    cap_cmim w=18u l=18u                                                            ; 0.49 pF, ten times Cgs2
 XRB2  g2    d2    vss   rppd w=0.5u l=38u b=0                                                     ; 20 kohm, keeps the mirror off the RF path
-XMD2  d2    d2    vdda  vdda  sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; mirror diode, 60 uA at tt
+XMD2  d2    d2    vdda  vdda  sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; mirror diode, 91 uA at tt
 
 * ----------------------------------------------------------------------------
 * Auxiliary stage

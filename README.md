@@ -1,8 +1,8 @@
 # ISOCAN
 
-ISOCAN is a hard-macro wideband low-noise amplifier for the 3.1 to 5.8 GHz receive path of a wireless microcontroller, in IHP SG13G2 with sg13_lv MOS devices, for a 1.14 to 1.26 V supply and -20 to 85 C. It is a thermal-noise-cancelling resistive-feedback LNA with complementary devices in both paths. A current-reuse inverter (M1, M2 with Rf) sets the input match, and a cascoded complementary common-source pair (M3, M4) senses the input node. A source follower (M5) senses the far side of Rf, and both paths sum into an rsil load in series with the output inductor, so the noise of the input devices cancels at the output. A beta-multiplier reference with start-up biases the core through currents, power-down switches hold every bias node at a rail, and a SystemVerilog sequencer runs the fast-charge and raises READY at a fixed count of clock cycles.
+ISOCAN is a hard-macro wideband low-noise amplifier for the 3.1 to 5.8 GHz receive path of a wireless microcontroller, in IHP SG13G2 with sg13_lv MOS devices, for a 1.14 to 1.26 V supply and -20 to 85 C. It is a thermal-noise-cancelling resistive-feedback LNA with complementary devices in both paths. A current-reuse inverter (M1, M2 with Rf) sets the input match, and a complementary common-source pair (M3, and M4 under its cascode M4c) senses the input node, its balance held by a slow servo on M4's gate. A source follower (M5) senses the far side of Rf, and both paths sum into a load of rppd and rhigh units in series with the output inductor, so the noise of the input devices cancels at the output. A beta-multiplier reference with start-up biases the core through currents, power-down switches hold every bias node at a rail, and a SystemVerilog sequencer runs the fast-charge and raises READY at a fixed count of clock cycles.
 
-This is a first cut on transistors. Nothing is drawn yet, so every figure below is from the schematic with estimated wire loads.
+The LNA core (isocan_lna) and the bias block (isocan_bias) are drawn and extracted, and every bench of the macro runs on their extracted netlists with wire capacitance. The sequencer stays a synthesised netlist of kit cells on its schematic.
 
 ## 1. Block diagram
 
@@ -11,9 +11,9 @@ This is a first cut on transistors. Nothing is drawn yet, so every figure below 
  50 ohm  DC    Lin       +-----------------------------------------------+
  source--||--LLLL--+---->| RFIN (X)                                      |
                    |     |   isocan_lna   M1/M2 + Rf ---------> Y        |
-                  pad    |                M3/M4 + cascodes on X ---+     |
+                  pad    |                M3/M4 on X, servo on M4 -+     |
                  100 fF  |                M5 follower on Y --------+---> RFOUT --> mixer
-                         |                RL (rsil) + isocan_lout to VSS |    200 fF || 1 kohm
+                         |                RL + isocan_lout to VSS        |    200 fF || 1 kohm
                          |        ^ bias currents     ^ en fc            |
                          |   isocan_bias   beta multiplier, start-up     |
                          |        ^ en fc                                |

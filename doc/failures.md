@@ -120,7 +120,7 @@ After the servo was added, M4 sat 16 mV under vdss at ss_hot and M4c had 18 mV o
 
 Cause: V(a4) is V_SG of M4c, which is high at ss, and V(rfout) rises with the bias current at ff_hot, so the two devices share a window that moves against each other.
 
-Fix, partial: M4 from 36 to 44 fingers and M4c from 46 to 62 lower both vdss, and the RL unit takes more rhigh (rppd 0.5 um with rhigh 1.6 um), whose fall with temperature holds V(rfout) at ff_hot to 0.387 V. M4 now has 52 mV at ss_hot. M4c keeps only 24 mV at ff_hot, and at its own operating point its gm is 0.915 of the value with 100 mV more vds (`make op`), so it stays on the pending list. The change cost 0.14 dB of band gain at ss_cold.
+Fix, partial: M4 from 36 to 44 fingers and M4c from 46 to 62 lower both vdss, and the RL unit takes more rhigh (rppd 0.5 um with rhigh 1.6 um), whose fall with temperature holds V(rfout) at ff_hot to 0.387 V. M4 now has 52 mV at ss_hot. M4c kept only 24 mV at ff_hot, and at its own operating point its gm was 0.915 of the value with 100 mV more vds (`make op`). The figures with the final reference are in doc/op.md. The change cost 0.14 dB of band gain at ss_cold.
 
 ## 16. Band gain at ss_cold
 
@@ -128,7 +128,7 @@ The band gain at ss_cold is below 10 dB in every attempt: 9.60 dB in the first c
 
 Cause: at ss_cold the bias current is 0.57 of its tt value, and |V(Y)/V(X)| at 5.8 GHz is 3.1 against 6.0 at 100 MHz, so the Y pole near 3.5 GHz sets the upper band edge.
 
-Attempts recorded: Lin stepped from 0.9 to 1.8 nH; wire loads moved off X; a 350-point resize of the first cut; Rf from 111 um to 135 um (0.1 dB more gain for 0.7 dB less S11 margin); M5 from 72 um to 48, 32 and 22 um (0.2 dB at ss_cold); 22% more current (finding 14). None closed the row, which stays on the pending list with its best figure.
+Attempts recorded: Lin stepped from 0.9 to 1.8 nH; wire loads moved off X; a 350-point resize of the first cut; Rf from 111 um to 135 um (0.1 dB more gain for 0.7 dB less S11 margin); M5 from 72 um to 48, 32 and 22 um (0.2 dB at ss_cold); 22% more current (finding 14). None closed the row on the schematic. The reference change of finding 21 closed it with both blocks extracted.
 
 ## 17. Magic's DRC report of a GDS cell
 
@@ -137,3 +137,71 @@ Magic's `drc listall why` returned nothing for a cell read from GDS until the bo
 Cause: both commands act on the edit box and on whatever cell name they are given.
 
 Fix: the Magic DRC bench checks that the top cell exists in the GDS, selects the whole cell, and counts with `drc list count total`. A gencell NMOS with two fingers read back from GDS showed M1.b and M2.d errors (19 tiles), so every layout is checked after its GDS round trip.
+
+## 18. Gain lost to the first drawn LNA
+
+The first layout of isocan_lna, extracted and run in the macro, gave a band gain of 7.31 dB at ss_cold and 9.55 dB at best, S11 of -6.53 dB at ss_hot and an NF at 4.5 GHz of 3.57 dB at ss_hot (`signoff sim signoff/isocan.toml ac sp noise` at five corners, first layout, reference of rppd).
+
+Cause: the extracted wiring at X, Y and rfout was larger than the schematic's estimated wire loads, which raised C_X and lowered the Y pole.
+
+Fix: the second layout follows the floorplan that the script now holds: CC5, RB5 and RR under the follower row, Rf between the bus and M1, the other capacitors in one row on top, and Y, X and the gate nets kept off the bus. With the same reference the band gain rose to 8.55 dB at ss_cold and 9.63 dB at ss_hot, and S11 to -8.08 dB at ss_hot (same runs, second layout).
+
+## 19. Power-down current through the servo
+
+With power-down asserted, the balance servo's OTA still had a path from its tail to vss through its NMOS load while M4's gate was pulled to a rail, and the power-down current reached 141 uA at ff_hot (`signoff sim signoff/isocan.toml pd --corner ff_hot`, schematic).
+
+Cause: the servo was added after the power-down switches were placed, and its load had no switch of its own.
+
+Fix: an NMOS footer gated by en opens the load in power-down. The same run gave 1.03 uA on the schematic, and 0.93 uA with both blocks extracted.
+
+## 20. Servo near its ceiling at a crossing
+
+Slow devices on fast passives left the aux imbalance at 0.11 (`make crossings`, schematic).
+
+Cause: the servo's output sits near its ceiling (the tail less one vdss), and the M5 to M5r ratio moves with channel-length modulation from corner to corner, so the loop has less range at that crossing.
+
+Fix: none in the design yet. The figure stays under the 0.2 of the aux balance rows, and it is recorded in doc/crossings.md.
+
+## 21. Band gain at the hot corners with an rppd reference
+
+With the second layout and Rs of rppd, the band gain was 8.55 dB at ss_cold, 9.63 dB at ss_hot and 9.89 dB at tt (`signoff sim signoff/isocan.toml ac sp --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`, both blocks extracted).
+
+Cause: rppd barely moves with temperature, so the beta multiplier's current follows 1/mobility. It is low at cold, and at tt and hot it is short of what the Y pole needs.
+
+Fix, in three recorded attempts on the same runs:
+- Rs of rsil (0.5 um by 320 um, one bar in the schematic): the current rises by about 40% at tt and stays flat over temperature. Band gain 10.43 dB at ss_cold and 9.95 dB at ss_hot, 10.6 mW at tt on the ac bench's supply current.
+- The same with the rhigh part of the RL unit cut from 1.6 um to 1.1 um: 9.82 dB at ss_hot, worse, because V(rfout) fell and with it the follower's share. Not kept. The shorter rhigh bar also shorted the rfout and lout buses in the layout until its lower end was held in place.
+- Lin at 1.3 and 1.4 nH in place of 1.2 nH: 9.92 and 9.86 dB at ss_hot, worse again. Not kept.
+
+The design keeps Rs of six rsil bars with one rppd bar of about 1.3 kohm in the chain, so the current rises a little towards 85 C. Band gain 10.33 dB at ss_cold and 10.08 dB at ss_hot, S11 -8.23 dB at ss_hot (same runs, final design).
+
+## 22. Head resistance of a bar chain
+
+The first drawn reference gave 56.2 uA at tt against 59.8 uA on the schematic (`signoff sim signoff/isocan.toml bias --corner tt`).
+
+Cause: the schematic had one rppd resistor of 43 um, while the layout drew seven bars in series, each with two contact heads (about 70 ohm each at 2 um on rppd). LVS merges series resistors and does not compare their bodies, so it passed.
+
+Fix: the schematic lists every bar of the chain as it is drawn, heads and all.
+
+## 23. Spacing at the reference's resistor chain
+
+The first rsil chain failed KLayout's EXTB.c (EXTBlock to pSD 0.31 um) at the vss tap strip, and then M2.b at the top of the rppd bar (`signoff run signoff/isocan_bias.toml --only drc,lvs`).
+
+Cause: the bottom bar sat 1.16 um pitches down from the sense track, so its EXTBlock came within 0.31 um of the tap strip's pSD. The rppd bar's upper head came within 0.21 um of a Metal2 track.
+
+Fix: a 1.1 um bar pitch, and a 4.6 um rppd bar centred on the chain.
+
+## 24. Aux stack margins with the higher reference
+
+With the reference of finding 21, M4 kept 12 mV above vdss at ss_hot and M4c fell under vdss at ff_cold (-4 mV) and ff_hot (-53 mV), where its gm is 0.879 of the value with 100 mV more vds (`make op`, schematic).
+
+Cause: at the fast corners the aux pair carries up to 6 mA, so the vdss of M4 and M4c grow, while V(a4) stays at M4c's V_SG near 0.80 V and V(rfout) rises to 0.48 to 0.50 V. To first order M4c's margin is its threshold less V(rfout), whatever its width.
+
+Attempts, each run with `make op` on the schematic (fingers of M4 and M4c, rhigh length of the RL unit):
+- 44, 62, 1.2 um: M4 27 mV at ss_hot, M4c 19 mV at ff_hot.
+- 52, 62, 1.2 um: M4 46 mV at ss_hot, M4c 18 mV at ff_hot.
+- 52, 72, 1.2 um: M4 66 mV at ss_hot, M4c 13 mV at ff_hot.
+- 56, 62, 1.0 um: every RF device at least 54 mV above vdss at every corner. On the schematic the band gain fell by 0.15 dB at ss_hot and S11 rose to -7.38 dB at ff_hot (`signoff sim signoff/isocan.toml ac sp --schematic` at five corners), which would leave the extracted gain at ss_hot under 10 dB.
+- 52, 62, 1.3 um: M4c -2 mV at ff_hot.
+
+The design keeps 44, 62 and 1.6 um, so that the locked gain row holds, and the margin stays on the pending list with its figures.
