@@ -45,7 +45,7 @@ def main():
         "",
         "## 1. Rows",
         "",
-        "Every row that the benches feed is given at each crossing, misses included.",
+        "Every row that the benches feed is given at its worst crossing, misses included. Section 2 holds the figures at every crossing.",
         "",
         "| Row | Corner | Figure | Limit | Status |",
         "|---|---|---|---|---|",

@@ -246,6 +246,35 @@ proc riser {x y_from y_to} {
     cut via2 $x $y_to
 }
 
+# A row of single-finger switches between tap strips. Sources reach the
+# strip on their left on Metal1, drains rise to their tracks and gates drop
+# to theirs. The track ends are kept in the array named by ends.
+proc switch_row {devices tap y_row tap_low tap_high drain_side gate_side ends} {
+    global x_dev ytrack
+    upvar $ends end
+    set x $x_dev
+    foreach {name drain gate} $devices {
+        tap_strip $tap $x $tap_low $x $tap_high
+        set x0 [expr {$x + 0.8}]
+        set x [mos $name $x0 $y_row]
+        set xs [col $name 0]
+        set xd [col $name 1]
+        hwire m1 $y_row [expr {$x0 - 0.8}] $xs 0.2
+        riser $xd $y_row $ytrack($drain,$drain_side)
+        set xg [expr {($xs + $xd) / 2.0}]
+        bus_pad $name $xg
+        set yg [gate_pad $name $xg -1]
+        set yg [stack_gate $xg $yg]
+        vwire m3 $xg $yg $ytrack($gate,$gate_side)
+        cut via2 $xg $ytrack($gate,$gate_side)
+        set end($drain,$drain_side) $xd
+        set end($gate,$gate_side) $xg
+        set x [expr {$x + 0.8}]
+    }
+    tap_strip $tap $x $tap_low $x $tap_high
+    return $x
+}
+
 # ============================================================================
 # Floorplan
 # ============================================================================
@@ -296,26 +325,7 @@ set small_n {
              START_PULL  pbias     kick
 }
 
-set x $x_dev
-foreach {name drain gate} $small_n {
-    tap_strip psc $x $y_t1 $x [expr {$y_small + 1.1}]
-    set x0 [expr {$x + 0.8}]
-    set x [mos $name $x0 $y_small]
-    set xs [col $name 0]
-    set xd [col $name 1]
-    hwire m1 $y_small [expr {$x0 - 0.8}] $xs 0.2
-    riser $xd $y_small $ytrack($drain,d)
-    set xg [expr {($xs + $xd) / 2.0}]
-    bus_pad $name $xg
-    set yg [gate_pad $name $xg -1]
-    set yg [stack_gate $xg $yg]
-    vwire m3 $xg $yg $ytrack($gate,g)
-    cut via2 $xg $ytrack($gate,g)
-    set x_end($drain,d) $xd
-    set x_end($gate,g) $xg
-    set x [expr {$x + 0.8}]
-}
-tap_strip psc $x $y_t1 $x [expr {$y_small + 1.1}]
+set x [switch_row $small_n psc $y_small $y_t1 [expr {$y_small + 1.1}] d g x_end]
 
 # Rs chain, folded so that both of its ends sit at its left edge: the
 # bottom bar drops to the vss strip, the top bar lies on the sense track.
@@ -567,26 +577,7 @@ set small_p {
              OFF_PBIAS   pbias     en
 }
 
-set x $x_dev
-foreach {name drain gate} $small_p {
-    tap_strip nsc $x [expr {$y_psmall - 1.2}] $x $y_ntop
-    set x0 [expr {$x + 0.8}]
-    set x [mos $name $x0 $y_psmall]
-    set xs [col $name 0]
-    set xd [col $name 1]
-    hwire m1 $y_psmall [expr {$x0 - 0.8}] $xs 0.2
-    riser $xd $y_psmall $ytrack($drain,pd)
-    set xg [expr {($xs + $xd) / 2.0}]
-    bus_pad $name $xg
-    set yg [gate_pad $name $xg -1]
-    set yg [stack_gate $xg $yg]
-    vwire m3 $xg $yg $ytrack($gate,pg)
-    cut via2 $xg $ytrack($gate,pg)
-    set p_end($drain,pd) $xd
-    set p_end($gate,pg) $xg
-    set x [expr {$x + 0.8}]
-}
-tap_strip nsc $x [expr {$y_psmall - 1.2}] $x $y_ntop
+set x [switch_row $small_p nsc $y_psmall [expr {$y_psmall - 1.2}] $y_ntop pd pg p_end]
 foreach key [array names p_end *,*] {
     lassign [split $key ,] net side
     track $net $ytrack($net,$side) $p_end($key)

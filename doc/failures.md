@@ -156,11 +156,11 @@ Fix: an NMOS footer gated by en opens the load in power-down. The same run gave 
 
 ## 20. Servo near its ceiling at a crossing
 
-Slow devices on fast passives left the aux imbalance at 0.11 (`make crossings`, schematic).
+Fast devices on slow passives left the aux imbalance at 0.11 (`make crossings`, schematic, reference of rppd).
 
 Cause: the servo's output sits near its ceiling (the tail less one vdss), and the M5 to M5r ratio moves with channel-length modulation from corner to corner, so the loop has less range at that crossing.
 
-Fix: none in the design yet. The figure stays under the 0.2 of the aux balance rows, and it is recorded in doc/crossings.md.
+Fix: no change was aimed at it. With the final reference and both blocks extracted, the same crossing gives 0.052 (`make crossings`), recorded in doc/crossings.md.
 
 ## 21. Band gain at the hot corners with an rppd reference
 
