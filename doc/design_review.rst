@@ -57,7 +57,7 @@ The table below holds every case that held for the plan.
      - The wake transient and faults aimed at it could overrun the CI time.
      - risks CI time
      - The wake run stops at 800 ns with the tone from 250 ns, and sets its time-out. Faults will aim at the ac, noise, sp, model and logic rows.
-     - One wake run at tt took 5 min 29 s of CPU (`signoff sim signoff/isocan.toml wake --corner tt`, final design). The whole sign-off time is recorded in the README.
+     - One wake run at tt took 5 min 29 s of CPU on the schematic of the first cut, and 12 min 27 s with both blocks extracted (`signoff sim signoff/isocan.toml wake --corner tt -j 1`). The whole sign-off time is recorded in the README.
    * - Q1
      - The wake bench took its settled gain from 700 to 800 ns, so a bias left drifting behind a 2 us filter read 0.36 dB instead of 2 dB at READY.
      - hides wake_gain
