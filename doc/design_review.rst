@@ -21,12 +21,12 @@ The table below holds every case that held for the plan.
    * - R1
      - The gain budget left out gds3, gds4, gds5 and gmb5 at the output. With them the output-to-input gain fell from 6.7 to 4.4 and the band gain below 10 dB.
      - blocks gain
-     - The aux pair is cascoded and every conductance at the output is kept in the sizing. Rf was raised to 790 ohm for a larger input-stage gain.
-     - gain row at every corner. The ac bench prints out_x_100m_db and gm, gds and gmb of M5 at the operating point.
+     - Every conductance at the output is kept in the sizing, M4 keeps its cascode M4c, and M5 and I5 are sized to win back gds3 of the uncascoded M3 (S2, T2). Rf was raised to 790 ohm for a larger input-stage gain.
+     - gain row at every corner. The ac bench prints out_x_100m_db, and `make op` gives gm and gds of every RF device on the schematic.
    * - R2
      - The input capacitance budget missed the aux Miller term and real gate widths, so C_X reached 0.85 to 1 pF and S11 -6 to -9 dB.
      - blocks s11
-     - Cascodes remove the aux Miller term. C_X is printed by the ac bench (about 510 fF at tt, pad included).
+     - M4c removes M4's Miller term, and Cgd3 of the uncascoded M3 is carried in the C_X bound (T1, T2). C_X is printed by the ac bench (559 fF at tt extracted, pad included).
      - s11 row at every corner, ac bench cx_ff.
    * - R3
      - Lin was sized for series resonance with C_X, giving S11 of -4.5 dB at 5.8 GHz.
@@ -36,7 +36,7 @@ The table below holds every case that held for the plan.
    * - R4
      - M3 and M4 copied M1 and M2 at other drain voltages, so I4 - I3 reached 0.7 to 1.7 mA and starved the follower.
      - risks nf
-     - Cascodes make I3 and I4 independent of V(rfout). M4's gate comes from a cascoded replica whose PMOS gate is taken at the cascode drain.
+     - M4's gate is preset by an eight-finger replica, and a slow servo trims it until V(rfout) equals the follower replica's level, so I4 = I3 whatever V(rfout) does to M3.
      - Own rows aux_balance (every corner) and aux_balance_mismatch (20 samples), nf rows.
    * - R5
      - S11 measured with 50 ohm on RFOUT halved the output swing and understated the Miller term, and drew DC from the output.
@@ -66,8 +66,8 @@ The table below holds every case that held for the plan.
    * - Q2
      - A one-finger replica cannot hold the aux imbalance to 20% of I5 under mismatch.
      - risks nf_mismatch
-     - Partly fixed. Eight-finger replicas cut the worst of 20 samples at tt from 0.67 to 0.23 (2 samples above 0.2, in the sign-off run of 2026-12-24). A slow loop steering M4's gate bias to hold V(rfout) at the replica level is not built yet.
-     - Own row aux_balance_mismatch, open and listed.
+     - Eight-finger replicas cut the worst of 20 samples at tt from 0.67 to 0.23, and the balance servo on M4's gate to 0.172 (sign-off run of 2026-12-24, extracted).
+     - Own row aux_balance_mismatch, met.
 
 2. Review of the first cut
 ==========================
