@@ -203,5 +203,7 @@ Attempts, each run with `make op` on the schematic (fingers of M4 and M4c, rhigh
 - 52, 72, 1.2 um: M4 66 mV at ss_hot, M4c 13 mV at ff_hot.
 - 56, 62, 1.0 um: every RF device at least 54 mV above vdss at every corner. On the schematic the band gain fell by 0.15 dB at ss_hot and S11 rose to -7.38 dB at ff_hot (`signoff sim signoff/isocan.toml ac sp --schematic` at five corners), which would leave the extracted gain at ss_hot under 10 dB.
 - 52, 62, 1.3 um: M4c -2 mV at ff_hot.
+- M4 of 56 to 64 fingers with M4c of 84 to 96 fingers and rhigh of 1.2 to 1.6 um (four runs): M4 keeps 86 mV or more, but M4c falls from 4 mV to -71 mV at ff_hot, as the first-order margin says.
+- M4c at L = 0.2, 0.25 and 0.3 um (60 fingers of M4): V(a4) rises by 40 to 130 mV, which M4 loses (down to -52 mV at ff_hot), while M4c gains at most 60 mV and stays under 50 mV at ff_cold and ff_hot.
 
 The design keeps 44, 62 and 1.6 um, so that the locked gain row holds, and the margin stays on the pending list with its figures.
