@@ -21,6 +21,9 @@ XIN    in    rfin  input_network
 XDUT   rfin  rfout vdda vddd 0 vdd4 vdd5 isocan_tied
 XMIX   rfout mixer_load
 
+* test current into Y, off but for the C_Y run
+IY     0     xdut.xana.xlna.y  dc 0 ac 0
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -73,5 +76,12 @@ if ratio gt 1
   let y_pole_ghz = 5.8 / sqrt(ratio * ratio - 1)
   echo "y_pole_ghz = $&y_pole_ghz"
 end
+
+* C_Y at 4.5 GHz as Im(Y_Y)/w, driven at Y with the source at rest
+alter @vs[acmag] = 0
+alter @iy[acmag] = 1
+ac lin 1 4.5e9 4.5e9
+let cy_ff = imag(1 / v(xdut.xana.xlna.y)) / (2 * 3.14159265 * 4.5e9) * 1e15
+echo "cy_ff = $&cy_ff"
 .endc
 .end

@@ -87,7 +87,7 @@ The first cut met its function at tt but missed gain and S11 at the slow corners
      - V(Y)/V(X) had a single pole at 3.1 GHz at ss_cold, and the follower's input was about half of C_Y.
      - blocks gain
      - M5 cut from 72 um to 44 um with CC5 at 1.0 pF, Y kept short in the layout, and a reference that no longer falls at cold. Extracted, |V(Y)/V(X)| at 5.8 GHz is 3.70 at ss_cold (at least 3.2 asked) and the Y pole lies at 4.08 GHz there.
-     - gain row at every corner. The ac bench prints a1_100m, a1_5g8 and y_pole_ghz. It does not print C_Y at 4.5 GHz, which is listed in signoff/pending.
+     - gain row at every corner. The ac bench prints a1_100m, a1_5g8, y_pole_ghz and cy_ff, C_Y as Im(Y_Y)/w at 4.5 GHz driven at Y with the source at rest: 211 fF extracted at ss_cold against 168 fF on the schematic (`signoff sim signoff/isocan.toml ac --corner ss_cold`, with and without --schematic). This driving-point figure includes what Rf reflects from X, so it stands above the 150 fF of the budget while |V(Y)/V(X)| at 5.8 GHz meets its 3.2.
    * - S2
      - M3, M3c and M4 ran below vdss at ss_cold and tt.
      - blocks gain, risks nf
