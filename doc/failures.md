@@ -206,4 +206,6 @@ Attempts, each run with `make op` on the schematic (fingers of M4 and M4c, rhigh
 - M4 of 56 to 64 fingers with M4c of 84 to 96 fingers and rhigh of 1.2 to 1.6 um (four runs): M4 keeps 86 mV or more, but M4c falls from 4 mV to -71 mV at ff_hot, as the first-order margin says.
 - M4c at L = 0.2, 0.25 and 0.3 um (60 fingers of M4): V(a4) rises by 40 to 130 mV, which M4 loses (down to -52 mV at ff_hot), while M4c gains at most 60 mV and stays under 50 mV at ff_cold and ff_hot.
 
-The design keeps 44, 62 and 1.6 um, so that the locked gain row holds, and the margin stays on the pending list with its figures.
+- 56, 62, 1.0 um with the Y and g5 leads of the LNA layout shortened (Y's TopMetal2 lead dropped straight onto M1's drain band, g5's risers onto a Metal5 strap at CC5's plate, the C0 channel cut by two slots): every margin met, but the band gain at ss_hot was 9.97 dB and S11 -7.87 dB at ff_hot (`signoff sim signoff/isocan.toml ac sp noise` at five corners, extracted). The rerouting took only 0.9 fF from y and 1.7 fF from g5 (+0.02 dB), because most of their extracted capacitance lies inside M1, M2 and M5 and on CC5's plates, not in the routing.
+
+The design keeps 44, 62 and 1.6 um and the second layout, so that the locked gain row holds, and the margin stays on the pending list with its figures.
