@@ -8,6 +8,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+from bench_output import figures
+
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "magic_drc.py"
 METAL1 = (8, 0)
@@ -38,15 +40,6 @@ def narrow(folder, top="isocan_bias"):
 def run_bench(folder, *options):
     return subprocess.run([sys.executable, str(BENCH), "--layouts", str(folder), *options],
                           cwd=ROOT, capture_output=True, text=True, timeout=120)
-
-
-def figures(output):
-    values = {}
-    for line in output.splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals:
-            values[name.strip()] = float(value)
-    return values
 
 
 def fake_magic(folder, text, code):

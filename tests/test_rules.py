@@ -9,6 +9,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from bench_output import figures
 from isocan.rules import LAYERS, RuleError, lub_violations, wide_metal_violations
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -308,15 +309,6 @@ def test_empty_cell(tmp_path, check):
 def run_bench(folder):
     return subprocess.run([sys.executable, str(ROOT / "benches" / "rules.py"), "--layouts", str(folder)],
                           cwd=ROOT, capture_output=True, text=True, timeout=120)
-
-
-def figures(output):
-    values = {}
-    for line in output.splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals:
-            values[name.strip()] = float(value)
-    return values
 
 
 def test_bench_counts(tmp_path):
