@@ -42,63 +42,10 @@ XLPC_2    pcas_2   pcas_2   vdd2  vdd2  sg13_lv_pmos  w=16u  l=2u     ng=8  as=3
 * ----------------------------------------------------------------------------
 * Analysis
 * ----------------------------------------------------------------------------
-* Every node starts at 0 V (uic). Settling is taken from sampled vectors, not
-* from meas, so a missing event leaves the figures unprinted. The reference
-* is ibias_m2, and the band is 10% of its value at the end of each run.
-
 .option method=gear reltol=1e-4
 
 .control
-set num_threads=1
-save v(en1) i(vidd1) i(vm2_1) i(vm5_1) i(vpcas_1) i(vm2_2)
-
-* enable case
-tran 0.1n 700n 0 0.2n uic
-let half      = 0.5*vecmax(v(en1))
-let t_en      = vecmin(time + (v(en1) lt half) + (time lt 100n))
-let last      = length(time) - 1
-let i_ref     = i(vm2_1)
-let i_end1    = i_ref[last]
-let t_out     = time*(abs(i_ref - i_end1) gt 0.1*abs(i_end1))
-let t_set1    = vecmax(t_out)
-let start1    = (t_set1 - t_en)*1e9
-let found1    = (t_en lt 600n)*(t_set1 gt t_en)*(t_set1 lt 600n)*(i_end1 gt 1u)
-
-* currents at the end of the enable case
-let i_m5      = i(vm5_1)
-let i_pcas    = i(vpcas_1)
-let i_supply  = i(vidd1)
-let i_m2_ua   = i_end1*1e6
-let i_m5_ua   = i_m5[last]*1e6
-let i_pcas_ua = i_pcas[last]*1e6
-let window    = (time gt 185n)*(time lt 195n)
-let i_off_ua  = vecmax(abs(i_supply)*window)*1e6
-echo "enable case: bias supply $&i_off_ua uA in power-down (185 to 195 ns)"
-
-* ramp case
-tran 1n 11u 0 1n uic
-let last      = length(time) - 1
-let i_ref     = i(vm2_2)
-let i_end2    = i_ref[last]
-let t_out     = time*(abs(i_ref - i_end2) gt 0.1*abs(i_end2))
-let t_set2    = vecmax(t_out)
-let start2    = (t_set2 - 10u)*1e9
-let found2    = (t_set2 lt 10.9u)*(i_end2 gt 1u)
-let i_ramp_ua = i_end2*1e6
-echo "ramp case: ibias_m2 $&i_ramp_ua uA, settled $&start2 ns after the ramp"
-
-* figures
-if tran1.found1 * found2
-  let start_en_ns = tran1.start1
-  let start_ns    = max(tran1.start1, start2)
-  echo "start_en_ns = $&start_en_ns"
-  echo "start_ns = $&start_ns"
-  echo "ibias_m2_ua = $&tran1.i_m2_ua"
-  echo "ibias_m5_ua = $&tran1.i_m5_ua"
-  echo "ibias_pcas_ua = $&tran1.i_pcas_ua"
-else
-  echo "no start time: the reference did not settle in one of the cases"
-end
+.include benches/bias_start.inc
 .endc
 
 .end

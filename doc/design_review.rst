@@ -136,7 +136,7 @@ The first cut met its function at tt but missed gain and S11 at the slow corners
    * - T5
      - The beta multiplier's core sets the spread.
      - blocks gain over mismatch
-     - As S3, and the start-up kept within 100 ns (worst 50 ns extracted in the bias block's own sign-off).
+     - As S3, and the start-up kept within 100 ns (worst 51.4 ns extracted in the bias block's own sign-off, `signoff run signoff/isocan_bias.toml`).
      - bias_spread, bias_start_fast and the bias block's bias_start row.
 
 3. Review of the revision

@@ -283,6 +283,15 @@ proc pads {name} {
     rect m3   [expr {$xd - 0.1}] [expr {$yc - 0.32}] [expr {$xd + 0.25}] [expr {$yc + 0.12}]
 }
 
+# a device in two halves with its replica or diode between them
+proc split_around {name replica x yc} {
+    global gap
+    set half [expr {[fingers $name] / 2}]
+    set x [mos ${name}A $name $x $yc $half]
+    set x [mos $replica $replica [expr {$x + $gap}] $yc]
+    return [mos ${name}B $name [expr {$x + $gap}] $yc [expr {[fingers $name] - $half}]]
+}
+
 # A dummy has every column on its top band, and its gate rises to the band
 # on Metal4, so lines at the other levels may cross it.
 proc dummy {name type x yc} {
@@ -604,12 +613,9 @@ set x [expr {$isl_right + 2.6}]
 # ----------------------------------------------------------------------------
 # Follower with its replica between the halves
 # ----------------------------------------------------------------------------
-set half [expr {[fingers M5] / 2}]
 set m5_left $x
 set x [dummy DN5L nmos $x $yc_n2]
-set x [mos M5A M5 [expr {$x + $gap}] $yc_n2 $half]
-set x [mos M5R M5R [expr {$x + $gap}] $yc_n2]
-set x [mos M5B M5 [expr {$x + $gap}] $yc_n2 [expr {[fingers M5] - $half}]]
+set x [split_around M5 M5R [expr {$x + $gap}] $yc_n2]
 set x [dummy DN5R nmos [expr {$x + $gap}] $yc_n2]
 set m5_right $x
 group_ring psc $group_x $n2_split $yc_n2
@@ -694,12 +700,9 @@ set right_edge [expr {$rl_right + 2.0}]
 # N1: input and aux NMOS side by side, aux replica between the M3 halves
 # ============================================================================
 
-set half [expr {[fingers M3] / 2}]
 set x [dummy DN1L nmos $group_x $yc_n1]
 set x [mos M1 M1 [expr {$x + $gap}] $yc_n1]
-set x [mos M3A M3 [expr {$x + $gap}] $yc_n1 $half]
-set x [mos M3R M3R [expr {$x + $gap}] $yc_n1]
-set x [mos M3B M3 [expr {$x + $gap}] $yc_n1 [expr {[fingers M3] - $half}]]
+set x [split_around M3 M3R [expr {$x + $gap}] $yc_n1]
 set x [dummy DN1R nmos [expr {$x + $gap}] $yc_n1]
 set n1_right $x
 group_ring psc $group_x $n1_right $yc_n1
@@ -802,23 +805,17 @@ for {set k 5} {$k < [last M4C]} {incr k 8} {
 # Pb: input PMOS with its mirror diode, aux PMOS with its replica
 # ============================================================================
 
-set half [expr {[fingers M2] / 2}]
 set x [dummy DPBL pmos $group_x $yc_pb]
-set x [mos M2A M2 [expr {$x + $gap}] $yc_pb $half]
-set x [mos MD2 MD2 [expr {$x + $gap}] $yc_pb]
-set x [mos M2B M2 [expr {$x + $gap}] $yc_pb [expr {[fingers M2] - $half}]]
+set x [split_around M2 MD2 [expr {$x + $gap}] $yc_pb]
 set x [dummy DPBM pmos [expr {$x + $gap}] $yc_pb]
 set m2_right $x
 group_ring nsc $group_x $m2_right $yc_pb
 foreach name {M2A MD2 M2B} { bands $name }
 band_to_strips [expr {$yc_pb + 0.5}] [expr {$group_x - 0.75}] [expr {$m2_right + 0.75}]
 
-set half [expr {[fingers M4] / 2}]
 set m4_left [expr {$m2_right + 1.5}]
 set x [dummy DPBN pmos $m4_left $yc_pb]
-set x [mos M4A M4 [expr {$x + $gap}] $yc_pb $half]
-set x [mos M4R M4R [expr {$x + $gap}] $yc_pb]
-set x [mos M4B M4 [expr {$x + $gap}] $yc_pb [expr {[fingers M4] - $half}]]
+set x [split_around M4 M4R [expr {$x + $gap}] $yc_pb]
 set x [dummy DPBR pmos [expr {$x + $gap}] $yc_pb]
 set m4_right $x
 group_ring nsc $m4_left $m4_right $yc_pb

@@ -75,7 +75,7 @@ The rows below are the project's own.
 | LU.b and wide-metal spacing violations, both layouts | 0 | 0 and 0 | met |
 | Magic DRC error tiles, both layouts | 0 | 0 | met |
 
-The drawn blocks have their own sign-off, each SIGNOFF PASS with zero KLayout DRC errors and an LVS match in netgen. `signoff run signoff/isocan_lna.toml` gives the core's gain at 4.5 GHz with ideal references of 91, 82 and 37 uA as 12.55 dB at its worst (ff_hot). `signoff run signoff/isocan_bias.toml` gives the bias block's start after enable as 50 ns at its worst (ff_hot), and catches its planted layout fault. The macro's planted circuit fault (Rf typed ten times short) drops the band gain to 4.66 dB and is caught by the gain row.
+The drawn blocks have their own sign-off, each SIGNOFF PASS with zero KLayout DRC errors and an LVS match in netgen. `signoff run signoff/isocan_lna.toml` gives the core's gain at 4.5 GHz with ideal references of 91, 82 and 37 uA as 12.55 dB at its worst (ff_hot). `signoff run signoff/isocan_bias.toml` gives the bias block's start after enable as 51.4 ns at its worst (ff_hot), and catches its planted layout fault. The macro's planted circuit fault (Rf typed ten times short) drops the band gain to 4.66 dB and is caught by the gain row.
 
 The operating points of every RF device at the five corners are in doc/op.md (`make op`, schematic). M4 and M4c keep less than 50 mV above vdss at some corners, which is listed with the attempts in signoff/pending and doc/failures.md. The range crossings are in doc/crossings.md (`make crossings`). Every item that is not met or not built is listed with its reason in signoff/pending, which CI prints.
 

@@ -209,3 +209,11 @@ Attempts, each run with `make op` on the schematic (fingers of M4 and M4c, rhigh
 - 56, 62, 1.0 um with the Y and g5 leads of the LNA layout shortened (Y's TopMetal2 lead dropped straight onto M1's drain band, g5's risers onto a Metal5 strap at CC5's plate, the C0 channel cut by two slots): every margin met, but the band gain at ss_hot was 9.97 dB and S11 -7.87 dB at ff_hot (`signoff sim signoff/isocan.toml ac sp noise` at five corners, extracted). The rerouting took only 0.9 fF from y and 1.7 fF from g5 (+0.02 dB), because most of their extracted capacitance lies inside M1, M2 and M5 and on CC5's plates, not in the routing.
 
 The design keeps 44, 62 and 1.6 um and the second layout, so that the locked gain row holds, and the margin stays on the pending list with its figures.
+
+## 25. Two start-up measurements that had drifted apart
+
+The bias bench and the bias block's bench each carried their own copy of the start-up measurement. The copies had drifted: one took the enable instant at half the supply, the other at half of en's peak, and only one printed the reference current.
+
+Cause: the block bench was written by copying the macro bench's control section.
+
+Fix: both benches include one measurement, benches/bias_start.inc, which takes the enable instant at half the supply. The macro bench's figures did not move (32.6 ns and 91.07 uA at tt, `signoff sim signoff/isocan.toml bias --corner tt`). The block's worst start moved from 50.2 ns to 51.4 ns at ff_hot (`signoff run signoff/isocan_bias.toml`), because en rises a little above the supply at the buffer's output.
