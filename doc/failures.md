@@ -216,4 +216,4 @@ The bias bench and the bias block's bench each carried their own copy of the sta
 
 Cause: the block bench was written by copying the macro bench's control section.
 
-Fix: both benches include one measurement, benches/bias_start.inc, which takes the enable instant at half the supply. The macro bench's figures did not move (32.6 ns and 91.07 uA at tt, `signoff sim signoff/isocan.toml bias --corner tt`). The block's worst start moved from 50.2 ns to 51.4 ns at ff_hot (`signoff run signoff/isocan_bias.toml`), because en rises a little above the supply at the buffer's output.
+Fix: both benches include one measurement, benches/bias_start.inc, which takes the enable instant at half the supply. The macro bench's figures did not move (32.6 ns and 91.07 uA at tt, `signoff sim signoff/isocan.toml bias --corner tt`). The block's worst start moved from 50.2 ns to 51.4 ns at ff_hot (`signoff run signoff/isocan_bias.toml`), with the enable instant now taken at the other level.
