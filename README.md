@@ -79,7 +79,7 @@ The drawn blocks have their own sign-off, each SIGNOFF PASS with zero KLayout DR
 
 The operating points of every RF device at the five corners are in doc/op.md (`make op`, schematic). M4 and M4c keep less than 50 mV above vdss at some corners, which is listed with the attempts in signoff/pending and doc/failures.md. The range crossings are in doc/crossings.md (`make crossings`). Every item that is not met or not built is listed with its reason in signoff/pending, which CI prints.
 
-The whole sign-off run above took 27 min 21 s of wall time on 7 cores. `.ci/run` on a clean clone of commit d1b5dfd, with the Python environment, the tests and all three configurations, took 26 min 11 s of wall time on 8 cores (2 h 53 min of CPU) and gave the same figures. One extracted wake-up transient at tt (800 ns, both blocks extracted and the sequencer on transistors) took 12 min 27 s of CPU time on one thread (12 min 33 s of wall time), the settled .ac run included (`signoff sim signoff/isocan.toml wake --corner tt -j 1`, timed with /usr/bin/time).
+The whole sign-off run above took 27 min 21 s of wall time on 7 cores. `.ci/run` on a clean clone of commit d9673db, with the Python environment, the tests and all three configurations, took about 24 min of wall time on 8 cores and gave the same figures. One extracted wake-up transient at tt (800 ns, both blocks extracted and the sequencer on transistors) took 12 min 27 s of CPU time on one thread (12 min 33 s of wall time), the settled .ac run included (`signoff sim signoff/isocan.toml wake --corner tt -j 1`, timed with /usr/bin/time).
 
 ## 4. Use
 
