@@ -1,0 +1,44 @@
+# ----------------------------------------------------------------------------
+# ngspice.py : batch runs of generated decks
+# ----------------------------------------------------------------------------
+
+import os
+import subprocess
+from pathlib import Path
+
+from .checks import MeasurementError
+from .wrdata import read_wrdata
+
+FAILURE_MARKERS = ("Error", "Timestep too small", "timestep too small", "simulation aborted")
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise MeasurementError(f"environment variable {name} is not set")
+    return value
+
+
+def run_deck(folder, name, text):
+    """Write name.sp into folder, run it in batch and return the log's text."""
+    folder = Path(folder)
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    log = folder / f"{name}.log"
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise MeasurementError(f"ngspice exited {result.returncode} on {deck.name}, see {log}")
+    for marker in FAILURE_MARKERS:
+        if marker in text:
+            raise MeasurementError(f"ngspice reported '{marker}' on {deck.name}, see {log}")
+    return text
+
+
+def simulate(folder, name, text, data):
+    """Run a deck that writes one wrdata file, and read that file."""
+    folder = Path(folder)
+    (folder / data).unlink(missing_ok=True)
+    run_deck(folder, name, text)
+    return read_wrdata(folder / data)
