@@ -29,6 +29,13 @@ $(BUILD)/isocan_seq.sp: rtl/isocan_seq.sv syn/isocan_seq.tcl syn/spice_pins.py
 	$(PYTHON) syn/spice_pins.py $(BUILD)/isocan_seq.raw.sp $@ $(BUILD)/isocan_seq.json $(CELL_SPICE)
 
 # ============================================================================
+# Sequencer place and route
+# ============================================================================
+
+flow:
+	$(PYTHON) flow/run.py $(BUILD)/flow
+
+# ============================================================================
 # Layout
 # ============================================================================
 LAYOUTS = $(BUILD)/layout/isocan_lna.gds $(BUILD)/layout/isocan_bias.gds
@@ -73,7 +80,22 @@ op: $(VENV)/ready $(BUILD)/isocan_seq.sp
 crossings: $(VENV)/ready $(BUILD)/isocan_seq.sp layout
 	$(RUN) python3 benches/crossings.py doc/crossings.md
 
-clean:
-	rm -rf $(BUILD)/isocan_seq.* $(BUILD)/layout
+# Behavioural model at every corner, its two-port as Touchstone in build/model
+MODEL_CORNERS = tt ss_cold ss_hot ff_cold ff_hot
 
-.PHONY: layout pictures test signoff check op crossings clean
+model: $(VENV)/ready $(BUILD)/isocan_seq.sp layout
+	set -e; for corner in $(MODEL_CORNERS); do \
+	  $(RUN) signoff sim signoff/isocan.toml model --corner $$corner --samples 0 -j 1 --out $(BUILD)/model/$$corner; \
+	  cp $(BUILD)/model/$$corner/spec/model/$$corner/isocan_$$corner.s2p $(BUILD)/model/; \
+	done
+
+# Datasheet plots from a finished sign-off run, which this target never starts
+DATASHEET_RUN ?= $(BUILD)/signoff/isocan
+
+datasheet: $(VENV)/ready
+	$(RUN) python3 doc/datasheet_plots.py $(DATASHEET_RUN) doc
+
+clean:
+	rm -rf $(BUILD)/isocan_seq.* $(BUILD)/layout $(BUILD)/flow $(BUILD)/model
+
+.PHONY: flow layout pictures test signoff check op crossings model datasheet clean

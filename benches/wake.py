@@ -6,8 +6,6 @@
 # settled state, not from the end of the transient, so a bias that still
 # drifts at 800 ns shows as gain error.
 
-import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -17,9 +15,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from isocan.checks import MeasurementError  # noqa: E402
+from isocan.ngspice import environment, simulate  # noqa: E402
 from isocan.rf import CENTRE, gain_db  # noqa: E402
 from isocan.settle import wake_figures  # noqa: E402
-from isocan.wrdata import read_wrdata  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Timing
@@ -34,13 +32,6 @@ POWER_SPAN_NS   = (700, 800)
 TONE_AMPLITUDE  = 2e-3
 
 LEVELS = ["spice/isocan_lout.sp", "spice/isocan_analog.sp", "spice/isocan.sp", "benches/fixtures.sp"]
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise MeasurementError(f"environment variable {name} is not set")
-    return value
 
 
 def includes():
@@ -74,9 +65,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
-save v(emf) v(rfout) v(pd) v(ready) i(vdda) i(vddd)
+save v(emf) v(rfout) v(pd) v(ready) i(vdda) i(vddd) v(xdut.en) v(xdut.fc)
 tran {STEP_PS}p {STOP_NS}n 0 {STEP_PS}p
-wrdata wake.dat v(emf) v(rfout) v(pd) v(ready) i(vdda) i(vddd)
+wrdata wake.dat v(emf) v(rfout) v(pd) v(ready) i(vdda) i(vddd) v(xdut.en) v(xdut.fc)
 .endc
 .end
 """
@@ -104,22 +95,6 @@ wrdata settled.dat v(emf) v(rfout)
 .endc
 .end
 """
-
-
-def simulate(folder, name, text, data):
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    (folder / data).unlink(missing_ok=True)
-    log = folder / f"{name}.log"
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise MeasurementError(f"ngspice exited {result.returncode} on {deck.name}, see {log}")
-    for marker in ("Error", "Timestep too small", "timestep too small", "simulation aborted"):
-        if marker in text:
-            raise MeasurementError(f"ngspice reported '{marker}' on {deck.name}, see {log}")
-    return read_wrdata(folder / data)
 
 
 def average_power_mw(time, current, supply, span):

@@ -234,7 +234,7 @@ def two_port(core, inductor, frequencies):
 # Noise
 # ============================================================================
 
-def noise_sources(core, inductor, frequency):
+def noise_sources(core, inductor, frequency, gamma=GAMMA):
     """Current noise densities (A^2/Hz) as (node vector, density) pairs.
 
     The paper's equation (2) counts the channel noise of the input, aux and
@@ -253,9 +253,9 @@ def noise_sources(core, inductor, frequency):
         sources.append((vector, density))
 
     across(X, Y, four_kt / core.rf)
-    across(Y, None, four_kt * GAMMA * core.gm_in)
-    across(OUT, None, four_kt * GAMMA * core.gm_aux)
-    across(OUT, None, four_kt * GAMMA * core.gm5)
+    across(Y, None, four_kt * gamma * core.gm_in)
+    across(OUT, None, four_kt * gamma * core.gm_aux)
+    across(OUT, None, four_kt * gamma * core.gm5)
     across(OUT, LOUT, four_kt / core.rl)
     across(LOUT, None, four_kt * inductor.admittance(frequency).real)
     across(OUT, None, four_kt * mixer_admittance(frequency).real)
@@ -267,17 +267,17 @@ def noise_sources(core, inductor, frequency):
     return sources
 
 
-def noise_factor(core, inductor, frequency):
-    """F = 1 + (output noise less the source's) / (source noise at 290 K)."""
+def noise_factor(core, inductor, frequency, gamma=GAMMA):
+    """F = 1 + (output noise less the source's) / (source noise at 290 K), equation (3)."""
     voltages, impedance = transfer(core, inductor, frequency)
     output = sum(density * abs(impedance[OUT] @ vector) ** 2
-                 for vector, density in noise_sources(core, inductor, frequency))
+                 for vector, density in noise_sources(core, inductor, frequency, gamma))
     source = 4 * BOLTZMANN * T0 * Z0 * abs(voltages[OUT]) ** 2
     return float(1 + output / source)
 
 
-def noise_figure_db(core, inductor, frequency):
-    return float(10 * np.log10(noise_factor(core, inductor, frequency)))
+def noise_figure_db(core, inductor, frequency, gamma=GAMMA):
+    return float(10 * np.log10(noise_factor(core, inductor, frequency, gamma)))
 
 
 # ============================================================================

@@ -62,13 +62,19 @@ def noise(folder):
     return [("nf_max_db", nf_max), ("nf_4g5_db", nf_centre)]
 
 
-def sp(folder):
+def sp_parameters(folder):
+    """Return the frequencies and the four S-parameters by key (s11, s21, s12, s22)."""
     table = sweep(folder, "sp.dat")
     parameters = {key: vector(table, name, True)
                   for key, name in (("s11", "S_1_1"), ("s21", "S_2_1"),
                                     ("s12", "S_1_2"), ("s22", "S_2_2"))}
-    (mu_min, mu_at), (mu_prime_min, mu_prime_at) = stability_minima(table.scale, **parameters)
-    return [("s11_max_db", s11_max_db(table.scale, **parameters)),
+    return table.scale, parameters
+
+
+def sp(folder):
+    frequency, parameters = sp_parameters(folder)
+    (mu_min, mu_at), (mu_prime_min, mu_prime_at) = stability_minima(frequency, **parameters)
+    return [("s11_max_db", s11_max_db(frequency, **parameters)),
             ("mu_min", mu_min),
             ("mu_min_ghz", mu_at / 1e9),
             ("mu_prime_min", mu_prime_min),

@@ -77,13 +77,13 @@ The rows below are the project's own.
 
 The drawn blocks have their own sign-off, each SIGNOFF PASS with zero KLayout DRC errors and an LVS match in netgen. `signoff run signoff/isocan_lna.toml` gives the core's gain at 4.5 GHz with ideal references of 91, 82 and 37 uA as 12.55 dB at its worst (ff_hot). `signoff run signoff/isocan_bias.toml` gives the bias block's start after enable as 51.4 ns at its worst (ff_hot), and catches its planted layout fault. The macro's planted circuit fault (Rf typed ten times short) drops the band gain to 4.66 dB and is caught by the gain row.
 
-The operating points of every RF device at the five corners are in doc/op.md (`make op`, schematic). M4 and M4c keep less than 50 mV above vdss at some corners, which is listed with the attempts in signoff/pending and doc/failures.md. The range crossings are in doc/crossings.md (`make crossings`). Every item that is not met or not built is listed with its reason in signoff/pending, which CI prints.
+The operating points of every RF device at the five corners are in doc/op.md (`make op`, schematic). M4 and M4c keep less than 50 mV above vdss at some corners, which is listed with the attempts in signoff/pending and doc/failures.md. The range crossings are in doc/crossings.md (`make crossings`). The datasheet plots of gain, noise figure, input reflection, stability and wake-up (doc/datasheet_*.png) are drawn from a finished sign-off run by `make datasheet`, which reads build/signoff/isocan unless DATASHEET_RUN names another run folder. Every item that is not met or not built is listed with its reason in signoff/pending, which CI prints.
 
 The whole sign-off run above took 27 min 21 s of wall time on 7 cores. `.ci/run` on a clean clone of commit d9673db, with the Python environment, the tests and all three configurations, took about 24 min of wall time on 8 cores and gave the same figures. One extracted wake-up transient at tt (800 ns, both blocks extracted and the sequencer on transistors) took 12 min 27 s of CPU time on one thread (12 min 33 s of wall time), the settled .ac run included (`signoff sim signoff/isocan.toml wake --corner tt -j 1`, timed with /usr/bin/time).
 
 ## 4. Use
 
-The project needs ngspice 45, Yosys with read_slang built in, Magic and netgen with the PDK's setup files, KLayout, Python 3 with venv, the IHP SG13G2 PDK under PDK_ROOT, and `signoff`, the project's sign-off tool. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice 45, Yosys with read_slang built in, Icarus Verilog 13, Magic and netgen with the PDK's setup files, KLayout, Python 3 with venv, the IHP SG13G2 PDK under PDK_ROOT, and `signoff`, the project's sign-off tool. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 To set up and run the sign-off of the whole macro and of both drawn blocks, from the project's root:
 
@@ -93,7 +93,7 @@ make creates the Python environment in .venv, builds the sequencer's netlist fro
 
     make test
 
-CI runs both through `make check` in `.ci/run`, which then prints signoff/pending. One bench at one corner runs with `PATH=$PWD/.venv/bin:$PATH signoff sim signoff/isocan.toml BENCH --corner tt`, for BENCH in ac, noise, sp, wake, pd, bias, servo, rules and magic_drc.
+CI runs both through `make check` in `.ci/run`, which then prints signoff/pending. One bench at one corner runs with `PATH=$PWD/.venv/bin:$PATH signoff sim signoff/isocan.toml BENCH --corner tt`, for BENCH in ac, noise, sp, wake, pd, bias, servo, logic, rules and magic_drc.
 
 ## 5. Files
 
@@ -105,8 +105,8 @@ The sources are laid out as follows.
 | layout/ | Magic Tcl scripts that draw isocan_lna and isocan_bias from the kit's generators, and the resistor markers that Magic leaves out |
 | rtl/ | the sequencer, isocan_seq.sv |
 | syn/ | Yosys script and pin-order script that write build/isocan_seq.sp from the RTL |
-| benches/ | ngspice decks, the shared source and load fixtures, and the wake-up bench driver |
+| benches/ | ngspice decks, the shared source and load fixtures, the wake-up bench driver, and the sequencer's Icarus bench and reset test (benches/logic/) with their driver |
 | isocan/ | measurement code for gain, S-parameters, stability, noise figure and settling |
 | tests/ | known-answer tests of the measurement code and the rule scripts, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | sign-off configuration, the specification's limits and the pending list |
-| doc/ | design review table, design failures, operating points, range crossings and layout pictures |
+| doc/ | design review table, design failures, operating points, range crossings, layout pictures and datasheet plots |
