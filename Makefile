@@ -94,6 +94,7 @@ DATASHEET_RUN ?= $(BUILD)/signoff/isocan
 
 datasheet: $(VENV)/ready
 	$(RUN) python3 doc/datasheet_plots.py $(DATASHEET_RUN) doc
+	$(RUN) python3 doc/datasheet_tables.py $(DATASHEET_RUN) doc/datasheet.md README.md
 
 clean:
 	rm -rf $(BUILD)/isocan_seq.* $(BUILD)/layout $(BUILD)/flow $(BUILD)/model

@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT))
 
 from isocan import model  # noqa: E402
 from isocan.checks import MeasurementError  # noqa: E402
-from isocan.ngspice import environment, simulate  # noqa: E402
+from isocan.ngspice import environment, simulate, tied_gain_deck  # noqa: E402
 from isocan.rf import CENTRE, gain_db  # noqa: E402
 from isocan.wrdata import read_wrdata  # noqa: E402
 
@@ -181,34 +181,6 @@ wrdata step.dat i(vdda) v(rfout) v(xlna.y)
 """
 
 
-def reference_deck():
-    return f"""ISOCAN transistor-level gain at 4.5 GHz
-{includes()}
-.include {ROOT / 'spice/isocan_lout.sp'}
-.include {ROOT / 'spice/isocan_analog.sp'}
-.include {ROOT / 'spice/isocan.sp'}
-.include {ROOT / 'benches/fixtures.sp'}
-
-VDDA   vdda   0  {{vdd}}
-VDDD   vddd   0  {{vddd}}
-VS     emf    0  dc 0 ac 1
-RS     emf    in 50
-XIN    in     rfin  input_network
-XDUT   rfin   rfout vdda vddd 0 vdda vdda isocan_tied
-XMIX   rfout  mixer_load
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=9
-ac lin 1 {CENTRE} {CENTRE}
-wrdata reference.dat v(emf) v(rfout)
-.endc
-.end
-"""
-
-
 # ============================================================================
 # Block parameters
 # ============================================================================
@@ -272,7 +244,7 @@ def main():
     core = block_core(folder, temperature)
     step = simulate(folder, "step", step_deck(), "step.dat")
     bias_tau, servo_tau, error = wake_figures(step)
-    reference = simulate(folder, "reference", reference_deck(), "reference.dat")
+    reference = simulate(folder, "reference", tied_gain_deck("ISOCAN transistor-level gain at 4.5 GHz", CENTRE, "reference.dat"), "reference.dat")
 
     transistor_db = float(gain_db(reference["v(rfout)"], reference["v(emf)"])[0])
     model_db = model.gain_db(core, inductor, CENTRE)

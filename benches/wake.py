@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from isocan.checks import MeasurementError  # noqa: E402
-from isocan.ngspice import environment, simulate  # noqa: E402
+from isocan.ngspice import environment, macro_includes, simulate, tied_gain_deck  # noqa: E402
 from isocan.rf import CENTRE, gain_db  # noqa: E402
 from isocan.settle import wake_figures  # noqa: E402
 
@@ -31,18 +31,9 @@ STEP_PS         = 11
 POWER_SPAN_NS   = (700, 800)
 TONE_AMPLITUDE  = 2e-3
 
-LEVELS = ["spice/isocan_lout.sp", "spice/isocan_analog.sp", "spice/isocan.sp", "benches/fixtures.sp"]
-
-
-def includes():
-    lines = [f".include {environment('SIGNOFF_HEADER')}", f".include {environment('SIGNOFF_NETLIST')}"]
-    lines += [f".include {ROOT / level}" for level in LEVELS]
-    return "\n".join(lines)
-
-
 def transient_deck():
     return f"""ISOCAN wake-up transient
-{includes()}
+{macro_includes()}
 
 * supplies ramp with PD high, then PD is released after a CLK edge
 VDDA   vdda   0  pwl(0 0 {RAMP_START_NS}n 0 {RAMP_END_NS}n {{vdd}})
@@ -73,30 +64,6 @@ wrdata wake.dat v(emf) v(rfout) v(pd) v(ready) i(vdda) i(vddd) v(xdut.en) v(xdut
 """
 
 
-def settled_deck():
-    return f"""ISOCAN settled gain at the tone frequency
-{includes()}
-
-VDDA   vdda   0  {{vdd}}
-VDDD   vddd   0  {{vddd}}
-VS     emf    0  dc 0 ac 1
-RS     emf    in 50
-XIN    in     rfin  input_network
-XDUT   rfin   rfout vdda vddd 0 vdda vdda isocan_tied
-XMIX   rfout  mixer_load
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=8
-ac lin 1 {CENTRE} {CENTRE}
-wrdata settled.dat v(emf) v(rfout)
-.endc
-.end
-"""
-
-
 def average_power_mw(time, current, supply, span):
     inside = (time >= span[0]) & (time <= span[1])
     if np.count_nonzero(inside) < 2:
@@ -110,7 +77,7 @@ def main():
     vddd = float(environment("SIGNOFF_VDDD"))
 
     # settled reference
-    settled = simulate(folder, "settled", settled_deck(), "settled.dat")
+    settled = simulate(folder, "settled", tied_gain_deck("ISOCAN settled gain at the tone frequency", CENTRE, "settled.dat"), "settled.dat")
     reference_db = float(gain_db(settled.vectors["v(rfout)"], settled.vectors["v(emf)"])[0])
 
     # wake-up run

@@ -42,3 +42,42 @@ def simulate(folder, name, text, data):
     (folder / data).unlink(missing_ok=True)
     run_deck(folder, name, text)
     return read_wrdata(folder / data)
+
+
+# ============================================================================
+# Shared decks
+# ============================================================================
+ROOT   = Path(__file__).resolve().parent.parent
+LEVELS = ["spice/isocan_lout.sp", "spice/isocan_analog.sp", "spice/isocan.sp", "benches/fixtures.sp"]
+
+
+def macro_includes():
+    """Models and cells from signoff, then the macro's levels and fixtures."""
+    lines = [f".include {environment('SIGNOFF_HEADER')}", f".include {environment('SIGNOFF_NETLIST')}"]
+    lines += [f".include {ROOT / level}" for level in LEVELS]
+    return "\n".join(lines)
+
+
+def tied_gain_deck(title, frequency, data):
+    """The tied macro's .ac at one frequency, with the bench source and load."""
+    return f"""{title}
+{macro_includes()}
+
+VDDA   vdda   0  {{vdd}}
+VDDD   vddd   0  {{vddd}}
+VS     emf    0  dc 0 ac 1
+RS     emf    in 50
+XIN    in     rfin  input_network
+XDUT   rfin   rfout vdda vddd 0 vdda vdda isocan_tied
+XMIX   rfout  mixer_load
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+ac lin 1 {frequency} {frequency}
+wrdata {data} v(emf) v(rfout)
+.endc
+.end
+"""

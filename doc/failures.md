@@ -217,3 +217,32 @@ The bias bench and the bias block's bench each carried their own copy of the sta
 Cause: the block bench was written by copying the macro bench's control section.
 
 Fix: both benches include one measurement, benches/bias_start.inc, which takes the enable instant at half the supply. The macro bench's figures did not move (32.6 ns and 91.07 uA at tt, `signoff sim signoff/isocan.toml bias --corner tt`). The block's worst start moved from 50.2 ns to 51.4 ns at ff_hot (`signoff run signoff/isocan_bias.toml`), with the enable instant now taken at the other level.
+
+## 26. Candidate model faults that broke the LNA layout
+
+The first candidates for the planted model fault were mis-sized devices typed into both the schematic and the layout's device table: M4 at 4 fingers in place of 44, CC4 at 2.2 um in place of 22 um, M1 at 14 fingers in place of 24 and M3 at 8 fingers in place of 38. Each layout built without a message, but its extraction lost the names of rfin, y and the other internal nets, or shorted en to the substrate (`signoff sim signoff/isocan.toml ac model --corner ss_hot` on a patched copy), so no row could measure the slip itself.
+
+Cause: the layout script of isocan_lna places its routing channels and capacitor risers from the table's present sizes, and only the finger counts near the drawn ones keep every track on its device. M3 at 28 fingers extracted cleanly, but moved the band gain at ss_hot by only 0.06 dB (10.02 dB) and failed no row.
+
+Fix: the planted fault is a wiring slip at the level that joins the two blocks (tests/faults/bias_crossed.patch), which leaves both layouts as drawn. The script's dependence on the drawn sizes stands; a change of any device size must be followed by a DRC, LVS and extraction run of the block.
+
+## 27. IIP2 under the stretch target
+
+The model puts IIP2 at 4.5 GHz (tones at 2.0 and 2.5 GHz) at 10.7 dBm in the worst of 10 mismatch samples at tt, against the stretch target of 30 dBm. Split by path at tt (extracted, `signoff sim signoff/isocan.toml model --corner tt`), the aux pair's product alone would set IIP2 near 12 dBm, the follower's near 22.6 dBm and the input stage's near 28 dBm.
+
+Cause: the aux pair's square terms cancel only in part (45.1 mS and 52.7 mA/V^2 as measured on the pair's DC transfer at tt), and the follower, which carries most of the gain, runs at a low overdrive (30 mA/V^2 against 9.1 mS).
+
+Attempts, each run with the model bench at tt on the schematic (`signoff sim ... model --schematic`, base 10.38 dBm):
+- M4 at 66 fingers: aux square term 39.8 mA/V^2, IIP2 11.39 dBm.
+- M3 at 28 fingers: aux square term 27.7 mA/V^2, IIP2 12.02 dBm.
+- M4 at 66, M3 at 28 and M5 at 11 fingers: aux 18.4 mA/V^2, follower 15.1 mA/V^2 at 4.5 mS, IIP2 9.88 dBm, because the paths' products no longer partly cancel, and the aux balance row fails at ss_hot (1.08).
+
+Even with the aux pair's term removed, the follower's product alone holds IIP2 near 22.6 dBm, and its ratio of square term to gm does not change with its width at the same current density. The target would need a differential or a distortion-cancelling follower, which is outside this architecture, so the stretch row stays unmet with the design's own figure.
+
+## 28. Slack of one corner from the stock flow
+
+The flow's final metrics (6_report.json) give only the worst slack over the slow and fast corners together, and this OpenROAD's OpenSTA refuses `-corner` on report_worst_slack and report_checks (STA-0562), so the flow bench could not tell which corner set a figure.
+
+Cause: the flow's multi-corner set-up reports through scenes, not corners.
+
+Fix: a hook after the final report (flow/corners.tcl) writes one timing report for each scene with `report_checks -scenes`. The bench reads both, and also bounds them by the flow's own worst slack, so a path that the reader misses cannot make a row pass (slow 18.79 ns setup and 0.357 ns hold, fast 19.41 ns and 0.113 ns, `signoff sim signoff/isocan.toml flow`).
