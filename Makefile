@@ -65,8 +65,12 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 test: $(VENV)/ready
 	$(RUN) python3 -m pytest -q tests
 
+# Every configuration runs, and the target fails at the end if any failed
 signoff: $(VENV)/ready $(BUILD)/isocan_seq.sp layout
-	set -e; for config in $(CONFIGS); do $(RUN) signoff run $$config; done
+	failed=""; for config in $(CONFIGS); do \
+	  $(RUN) signoff run $$config || failed="$$failed $$config"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "signoff failed:$$failed"; exit 1; fi
 
 check: $(BUILD)/isocan_seq.sp layout test signoff
 

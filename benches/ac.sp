@@ -4,8 +4,8 @@ ISOCAN ac bench: gain, input capacitance and aux balance
 * ============================================================================
 * Every figure comes from node voltages and supply currents, so the bench
 * reads the same on the extracted netlists. I4 and I5 are the currents of
-* their own supply pins, and the RL current is V(lout) over the 8.5 ohm of
-* the output inductor model.
+* their own supply pins, and the RL current is V(lout) over the series
+* resistance of the output inductor model, read from its instance.
 .include spice/isocan_lout.sp
 .include spice/isocan_analog.sp
 .include spice/isocan.sp
@@ -35,7 +35,7 @@ save v(emf) v(rfin) v(rfout) v(xin.s3) v(xdut.xana.lout) v(xdut.xana.xlna.y) i(v
 op
 let i4 = -i(vdd4)
 let i5 = -i(vdd5)
-let i_rl = v(xdut.xana.lout) / 8.5
+let i_rl = v(xdut.xana.lout) / @r.xdut.xana.xlout.rout[resistance]
 let i3 = i4 + i5 - i_rl
 let imbalance = abs(i4 - i3) / i5
 let i3_ma = i3 * 1e3
@@ -83,5 +83,27 @@ alter @iy[acmag] = 1
 ac lin 1 4.5e9 4.5e9
 let cy_ff = imag(1 / v(xdut.xana.xlna.y)) / (2 * 3.14159265 * 4.5e9) * 1e15
 echo "cy_ff = $&cy_ff"
+
+* Cancellation residual. Everything at OUT is driven by X and Y alone, so
+* v(OUT) = Hf v(Y) + Ha v(X) holds for any excitation outside that part of
+* the circuit. The source run (ac1) and a test current at Y, where M1 and
+* M2 put their channel noise, give two equations for the follower path Hf
+* and the aux path Ha. The residual is v(OUT) of the Y run over the part
+* Hf v(Y) that the follower path alone would pass.
+ac lin 28 3.1e9 5.8e9
+let x1 = ac1.v(rfin)
+let y1 = ac1.v(xdut.xana.xlna.y)
+let o1 = ac1.v(rfout)
+let x2 = v(rfin)
+let y2 = v(xdut.xana.xlna.y)
+let o2 = v(rfout)
+let hf = (o1 * x2 - o2 * x1) / (y1 * x2 - y2 * x1)
+let residual = db(o2 / (hf * y2))
+let cancel_3g1 = residual[0]
+let cancel_4g5 = residual[14]
+let cancel_5g8 = residual[27]
+echo "cancel_3g1_db = $&cancel_3g1"
+echo "cancel_4g5_db = $&cancel_4g5"
+echo "cancel_5g8_db = $&cancel_5g8"
 .endc
 .end

@@ -14,21 +14,49 @@ BENCHES = ["ac", "sp", "noise", "servo", "bias"]
 COMMAND = ("signoff sim benches/crossings.toml " + " ".join(BENCHES)
            + " --samples 0 -j 4 --out build/crossings --corner " + ",".join(CORNERS))
 
+PAIR = re.compile(r"^\w+=-?[0-9.]+(?:e[-+]?[0-9]+)?$")
 ROW = re.compile(r"^row (\w+), (met|missed)[^:]*: (\S+) ?(\S*) \(([^)]*)\) at (\w+)")
 FIGURES = re.compile(r"^(\w+) (x_\w+): (.*)$")
+
+
+def read_output(stdout):
+    """Rows and figures of a signoff sim run; raises ValueError unless every bench gave figures at every crossing."""
+    rows, figures, problems = [], [], []
+    for line in stdout.splitlines():
+        if match := ROW.match(line):
+            rows.append(match.groups())
+        elif line.startswith("row ") and "not measured" in line:
+            problems.append(line)
+        elif match := FIGURES.match(line):
+            bench, corner, text = match.groups()
+            if all(PAIR.match(pair.strip()) for pair in text.split(",")):
+                figures.append(match.groups())
+            else:
+                problems.append(line)
+
+    ran = {(bench, corner) for bench, corner, _ in figures}
+    for bench in BENCHES:
+        for corner in CORNERS:
+            if (bench, corner) not in ran:
+                problems.append(f"{bench} gave no figures at {corner}")
+    if not rows:
+        problems.append("no row was judged")
+    if problems:
+        raise ValueError("\n".join(problems))
+    return rows, figures
 
 
 def main():
     target = Path(sys.argv[1])
     result = subprocess.run(COMMAND.split(), cwd=ROOT, capture_output=True, text=True)
-    rows, figures = [], []
-    for line in result.stdout.splitlines():
-        if match := ROW.match(line):
-            rows.append(match.groups())
-        elif match := FIGURES.match(line):
-            figures.append(match.groups())
-    if not rows:
-        raise SystemExit(f"crossings: no row was judged\n{result.stdout}\n{result.stderr}")
+
+    # signoff sim exits 1 when a row is missed, which the table reports
+    if result.returncode not in (0, 1):
+        raise SystemExit(f"crossings: signoff sim exited {result.returncode}\n{result.stdout}\n{result.stderr}")
+    try:
+        rows, figures = read_output(result.stdout)
+    except ValueError as error:
+        raise SystemExit(f"crossings: incomplete run\n{error}\n{result.stderr}")
 
     lines = [
         "# ISOCAN range crossings",

@@ -11,3 +11,6 @@ foreach corner $::env(CORNERS) {
     report_checks -scenes $corner -path_delay min -format full_clock_expanded \
         -fields {slew cap} -digits 4 >> $report
 }
+
+# Constraints in force at the final report, derates included
+write_sdc -no_timestamp $::env(REPORTS_DIR)/6_timing_constraints.sdc

@@ -18,6 +18,10 @@ CHECKS = ("max", "min")
 PATH_TYPE = re.compile(r"^Path Type:\s*(\S+)\s*$", re.MULTILINE)
 CORNER = re.compile(r"^(?:Corner|Scene):\s*(\S+)\s*$", re.MULTILINE)
 SLACK = re.compile(r"^\s*(\S+)\s+slack \((MET|VIOLATED)\)\s*$", re.MULTILINE)
+DERATE = re.compile(r"^set_timing_derate\s+(.*)$", re.MULTILINE)
+
+# The project's SDC derates every delay by 5%, early and late
+DERATES = {"early": 0.95, "late": 1.05}
 
 SETUP_WS = "finish__timing__setup__ws"
 HOLD_WS = "finish__timing__hold__ws"
@@ -102,6 +106,26 @@ def path_slacks(text, corner, source="report"):
     return worst
 
 
+def timing_derates(text, source="constraints"):
+    """Return the early and late derates of the constraints written at the final report."""
+    found = {}
+    for index, arguments in enumerate(DERATE.findall(text), 1):
+        words = arguments.split()
+        kinds = [word[1:] for word in words if word in ("-early", "-late")]
+        values = [word for word in words if not word.startswith("-")]
+        if len(kinds) != 1 or len(values) != 1:
+            raise MeasurementError(f"{source}: derate {index} not read: {arguments!r}")
+        if kinds[0] in found:
+            raise MeasurementError(f"{source}: two {kinds[0]} derates")
+        found[kinds[0]] = number(values[0], f"{source}: derate {index}")
+    for kind, expected in DERATES.items():
+        if kind not in found:
+            raise MeasurementError(f"{source}: no {kind} derate in the final timing")
+        if abs(found[kind] - expected) > 1e-6:
+            raise MeasurementError(f"{source}: {kind} derate {found[kind]}, expected {expected}")
+    return found
+
+
 # ============================================================================
 # Metrics
 # ============================================================================
@@ -147,6 +171,9 @@ def flow_figures(work, corners=("slow", "fast")):
 
     final = read_metrics(logs / "6_report.json")
     route = read_metrics(logs / "5_2_route.json")
+
+    constraints = reports / "6_timing_constraints.sdc"
+    timing_derates(constraints.read_text(), str(constraints))
 
     setup, hold = {}, {}
     for corner in corners:

@@ -9,6 +9,10 @@
 .subckt isocan rfin rfout pd clk ready vdda vddd vss
 XSEQ   clk pd en fc ready vddd vss isocan_seq
 XANA   vdda vss rfin rfout en fc vdda vdda isocan_analog
+
+* wire loads, sequencer to the analog blocks (as in isocan_analog)
+XWEN   en  vss  cparasitic c=15f       ; 150 um
+XWFC   fc  vss  cparasitic c=15f       ; 150 um
 .ends isocan
 
 * ----------------------------------------------------------------------------

@@ -9,7 +9,7 @@
 * ----------------------------------------------------------------------------
 * Input stage
 * ----------------------------------------------------------------------------
-XM1   y     rfin  vss   vss   sg13_lv_nmos w=48u l=0.13u ng=24 as=9.72p ad=9.12p ps=61.7u pd=57.1u   ; same density as M3, sets V(X)
+XM1   y     rfin  vss   vss   sg13_lv_nmos w=36u l=0.13u ng=18 as=7.44p ad=6.84p ps=47.44u pd=42.84u   ; narrow for a higher V(X), so M3 runs denser on less width
 XM2   y     g2    vdda  vdda  sg13_lv_pmos w=68u l=0.13u ng=34 as=13.5p ad=12.9p ps=85.5u pd=80.9u   ; 34 x Md2, I1 set by the bias, not the supply
 XRF   rfin  y     vss   rsil w=1u l=111u b=0                                                      ; 790 ohm, large |A1| for gain, R_in above 50 ohm for the L match
 XCC2  rfin  g2    cap_cmim w=18u l=18u                                                            ; 0.49 pF, ten times Cgs2
@@ -23,17 +23,17 @@ XMD2  d2    d2    vdda  vdda  sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p p
 * cascode, because an NMOS follower cannot lift rfout to the 0.48 V that a
 * cascoded NMOS side needs at ss_cold. M4's source is its own port, so the
 * benches can read I4 and I5 as supply currents.
-XM3   rfout rfin  vss   vss   sg13_lv_nmos w=76u l=0.13u ng=38 as=15.0p ad=14.4p ps=94.4u pd=89.8u  ; gm3 about 17 mS at tt
-XM4   a4    g4    vdd4  vdda  sg13_lv_pmos w=88u l=0.13u ng=44 as=17.4p ad=16.6p ps=109u pd=104u  ; 44/8 x M4R, wide for its vdss at ss_hot
-XM4C  rfout vss   a4    vdda  sg13_lv_pmos w=124u l=0.13u ng=62 as=24.4p ad=23.6p ps=154u pd=148u       ; gate at vss, wide so V_SG4c leaves M4 its vdss
+XM3   rfout rfin  vss   vss   sg13_lv_nmos w=68u l=0.13u ng=34 as=13.5p ad=12.9p ps=85.52u pd=80.92u   ; gm3 about 30 mS at tt
+XM4   a4    g4    vdd4  vdda  sg13_lv_pmos w=136u l=0.13u ng=68 as=26.4p ad=25.8p ps=166.4u pd=161.8u   ; 68/14 x M4R, wide for gm4 and its vdss at ss_hot
+XM4C  rfout vss   a4    vdda  sg13_lv_pmos w=140u l=0.13u ng=70 as=27.2p ad=26.6p ps=171.2u pd=166.6u   ; gate at vss, wide so V_SG4c leaves M4 its vdss
 XCC4  rfin  g4    cap_cmim w=22u l=22u                                                            ; 0.73 pF, ten times Cgs4
 XRB4  g4    g4s   vss   rppd w=0.5u l=38u b=0                                                     ; 20 kohm, from the balance servo
 
-* Aux replica of eight fingers a device, so I4 = I3 through M4R to within
+* Aux replica of eight fingers (M3R) and fourteen (M4R), so I4 = I3 through M4R to within
 * about 15%. It presets M4's gate during fast-charge, and the balance servo
 * below trims what is left.
 XM3R  b4    xr    vss   vss   sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
-XM4R  b4    b4    vdda  vdda  sg13_lv_pmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+XM4R  b4    b4    vdda  vdda  sg13_lv_pmos w=28u l=0.13u ng=14 as=5.92p ad=5.32p ps=37.92u pd=33.32u
 XRR   y     xr    vss   rppd w=0.5u l=38u b=0                                                     ; 20 kohm, takes V(Y) = V(X) without the RF
 XCR   xr    vss   cap_cmim w=10u l=10u                                                            ; 0.15 pF
 
@@ -41,11 +41,11 @@ XCR   xr    vss   cap_cmim w=10u l=10u                                          
 * Balance servo
 * ----------------------------------------------------------------------------
 * A slow OTA steers M4's gate bias until V(rfout) equals the follower
-* replica's V(outr). Then I5 = 12 x I5r and the RL current is 12 x I5r, so
+* replica's V(outr). Then I5 = 6 x I5r and the RL current is 6 x I5r, so
 * I4 = I3 whatever the aux replica's error. The sense resistor keeps the RF
 * off the OTA, and CSV sets the loop's dominant pole.
 XRS   rfout sen   vss   rppd w=0.5u l=38u b=0                                                     ; 20 kohm
-XCS   sen   vss   cap_cmim w=10u l=10u                                                            ; 0.15 pF, 50 MHz
+XCS   sen   vss   cap_cmim w=7u l=7u                                                              ; 74 fF, 110 MHz, second pole above the loop's crossover
 XMSA  oa    sen   tail  vdda  sg13_lv_pmos w=16u l=1u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u  ; long pair for a low offset
 XMSB  g4s   outr  tail  vdda  sg13_lv_pmos w=16u l=1u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
 XMST  tail  pb    vdda  vdda  sg13_lv_pmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u      ; tail, a quarter of MSPB
@@ -54,20 +54,21 @@ XRPB  pcas  pb    vss   rppd w=0.5u l=38u b=0                                   
 XMSLA oa    oa    foot  vss   sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 XMSLB g4s   oa    foot  vss   sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 XMSF  foot  en    vss   vss   sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u    ; footer, opens the load in power-down
-XCSV  g4s   vss   cap_cmim w=30u l=30u                                                            ; 1.3 pF, dominant pole
+XCSV  g4s   vss   cap_cmim w=50u l=50u                                                            ; 3.6 pF, dominant pole for the wider M4
 
 * ----------------------------------------------------------------------------
 * Follower and load
 * ----------------------------------------------------------------------------
-XM5   vdd5  g5    rfout vss   sg13_lv_nmos w=44u l=0.13u ng=22 as=8.92p ad=8.32p ps=56.7u pd=52.1u   ; 11 x M5r, its higher vds adds the twelfth
+XM5   vdd5  g5    rfout vss   sg13_lv_nmos w=44u l=0.13u ng=22 as=8.92p ad=8.32p ps=56.7u pd=52.1u     ; 22/4 x M5r at half the old current, gm5 sized for the cancellation ratio
 XCC5  y     g5    cap_cmim w=22u l=22u                                                            ; 1.0 pF, keeps the divider into Cgd5 under 1 dB
 XRB5  g5    b5    vss   rppd w=0.5u l=38u b=0                                                     ; 20 kohm
 
-* RL and its replica RLr are built of one unit, rppd in series with rhigh:
-* RL is six units in parallel and RLr two in series, so V(rfout) = I5 x RL
-* follows the replica. rhigh falls with temperature and at bcs, as the bias
-* current rises, which keeps rfout low enough for the PMOS stack at ff_hot
-* and above M3's vdss at ss_cold.
+* RL and its replica RLr are built of one unit, rppd in series with rhigh.
+* RL is four units in parallel. RLr is one unit in series with two in
+* parallel (1.5 units), so V(rfout) = I5 x RL follows the replica with
+* I5 = 6 x I5r, and sits at 0.35 to 0.41 V over the corners. That keeps M3
+* above its vdss at ss_hot and leaves M4c what it can at ff_hot. rhigh falls
+* with temperature and at bcs, as the bias current rises.
 XRLA1 rfout rl1   vss   rppd  w=1u l=0.5u b=0                                                   ; unit, rppd part
 XRLB1 rl1   lout  vss   rhigh w=1u l=1.6u b=0                                                  ; unit, rhigh part
 XRLA2 rfout rl2   vss   rppd  w=1u l=0.5u b=0
@@ -76,17 +77,15 @@ XRLA3 rfout rl3   vss   rppd  w=1u l=0.5u b=0
 XRLB3 rl3   lout  vss   rhigh w=1u l=1.6u b=0
 XRLA4 rfout rl4   vss   rppd  w=1u l=0.5u b=0
 XRLB4 rl4   lout  vss   rhigh w=1u l=1.6u b=0
-XRLA5 rfout rl5   vss   rppd  w=1u l=0.5u b=0
-XRLB5 rl5   lout  vss   rhigh w=1u l=1.6u b=0
-XRLA6 rfout rl6   vss   rppd  w=1u l=0.5u b=0
-XRLB6 rl6   lout  vss   rhigh w=1u l=1.6u b=0
 
-* M5 replica on ibias_m5, 1/12 of M5 with 12 x RL
-XM5R  b5    b5    outr  vss   sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+* M5 replica on ibias_m5, 4/22 of M5 with 4/1.5 x RL
+XM5R  b5    b5    outr  vss   sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.1u pd=9.52u   ; four fingers, so its mismatch to M5 stays a few percent of I5
 XRLR1 outr  rlr1  vss   rppd  w=1u l=0.5u b=0
 XRLR2 rlr1  rlr2  vss   rhigh w=1u l=1.6u b=0
 XRLR3 rlr2  rlr3  vss   rppd  w=1u l=0.5u b=0
 XRLR4 rlr3  vss   vss   rhigh w=1u l=1.6u b=0
+XRLR5 rlr2  rlr5  vss   rppd  w=1u l=0.5u b=0
+XRLR6 rlr5  vss   vss   rhigh w=1u l=1.6u b=0
 
 * ----------------------------------------------------------------------------
 * Enable and fast-charge inverters

@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from isocan.checks import MeasurementError
-from isocan.flow_reports import flow_figures, path_slacks, read_metrics
+from isocan.flow_reports import flow_figures, path_slacks, read_metrics, timing_derates
 
 CASES = Path(__file__).parent / "cases"
 STEM = Path("ihp-sg13g2") / "isocan_seq" / "base"
@@ -20,13 +20,14 @@ def report(name):
 
 
 def work_folder(tmp_path, slow="flow_timing_slow.rpt", fast="flow_timing_fast.rpt",
-                final="flow_6_report.json", route="flow_5_2_route.json"):
+                final="flow_6_report.json", route="flow_5_2_route.json", constraints="flow_constraints.sdc"):
     reports = tmp_path / "reports" / STEM
     logs = tmp_path / "logs" / STEM
     reports.mkdir(parents=True)
     logs.mkdir(parents=True)
     for source, target in ((slow, reports / "6_timing_slow.rpt"), (fast, reports / "6_timing_fast.rpt"),
-                           (final, logs / "6_report.json"), (route, logs / "5_2_route.json")):
+                           (final, logs / "6_report.json"), (route, logs / "5_2_route.json"),
+                           (constraints, reports / "6_timing_constraints.sdc")):
         if source:
             shutil.copy(CASES / source, target)
     return tmp_path
@@ -130,7 +131,7 @@ def test_route_violations_add_antenna_nets(tmp_path):
     assert flow_figures(work).route_violations == 3
 
 
-@pytest.mark.parametrize("missing", ["slow", "fast", "final", "route"])
+@pytest.mark.parametrize("missing", ["slow", "fast", "final", "route", "constraints"])
 def test_missing_file(tmp_path, missing):
     with pytest.raises(FileNotFoundError):
         flow_figures(work_folder(tmp_path, **{missing: None}))
@@ -156,3 +157,25 @@ def test_faulty_metrics(tmp_path, file, key, value, message):
 def test_garbled_corner_report(tmp_path):
     with pytest.raises(MeasurementError, match="6_timing_slow.rpt: path 4"):
         flow_figures(work_folder(tmp_path, slow="flow_timing_garbled.rpt"))
+
+
+# ============================================================================
+# Derates in the final timing
+# ============================================================================
+
+def test_derates_of_a_clean_run():
+    assert timing_derates(report("flow_constraints.sdc")) == {"early": 0.95, "late": 1.05}
+
+
+@pytest.mark.parametrize("case, message", [
+    ("flow_constraints_no_late.sdc", "no late derate"),
+    ("flow_constraints_unity.sdc", "late derate 1.0, expected 1.05"),
+])
+def test_faulty_derates(case, message):
+    with pytest.raises(MeasurementError, match=message):
+        timing_derates(report(case))
+
+
+def test_run_without_late_derate_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="no late derate"):
+        flow_figures(work_folder(tmp_path, constraints="flow_constraints_no_late.sdc"))

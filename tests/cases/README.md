@@ -64,3 +64,14 @@ The flow files are short excerpts in the form that OpenROAD and the flow write, 
 | flow_timing_no_min.rpt | the slow report without its hold paths |
 | flow_6_report.json | final metrics, worst slack and standard cells |
 | flow_5_2_route.json | detailed routing metrics, violations and antenna nets |
+
+## 5. Flow constraints and range crossings
+
+flow_constraints.sdc is the constraint file that flow/corners.tcl writes at the final report of a run of flow/run.py, kept as written. The two files below are edited by hand from it to hold one fault each.
+
+| File | Fault |
+|---|---|
+| flow_constraints_no_late.sdc | the late derate line removed |
+| flow_constraints_unity.sdc | the late derate at 1.0 |
+
+crossings_complete.txt is written by hand in the form that `signoff sim` prints: one line of figures for each of the crossings benches at each crossing, one met row and one missed row.
