@@ -3,8 +3,9 @@
 # model.py : behavioural model against the extracted transistors
 # ============================================================================
 # Every model parameter comes from runs of the blocks below at this corner and
-# sample. The amplifier's own response at 4.5 GHz is run only as the
-# reference that the model is judged against.
+# sample. The amplifier's own gain at 4.5 GHz, and at the corner's own sample
+# its two-tone intercepts, are run only as the references that the model is
+# judged against.
 
 import re
 import sys
@@ -15,9 +16,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from isocan import model  # noqa: E402
+from isocan import model, twotone  # noqa: E402
 from isocan.checks import MeasurementError  # noqa: E402
-from isocan.ngspice import environment, simulate, tied_gain_deck  # noqa: E402
+from isocan.ngspice import environment, macro_includes, simulate, tied_gain_deck  # noqa: E402
 from isocan.rf import CENTRE, gain_db  # noqa: E402
 from isocan.wrdata import read_wrdata  # noqa: E402
 
@@ -25,17 +26,22 @@ from isocan.wrdata import read_wrdata  # noqa: E402
 # Settings
 # ----------------------------------------------------------------------------
 BLOCK_FREQUENCY = 1e9               # Hz, well below the band
-SWEEP_SPAN      = 0.08              # V either side of the operating point
-SWEEP_STEP      = 0.004             # V
-IIP2_TONES      = (2.0e9, 2.5e9)    # Hz, product at 4.5 GHz
-IIP3_TONES      = (4.5e9, 4.51e9)   # Hz, product at 4.49 GHz
+GRID_SPAN       = 0.08              # V either side of the operating point
+GRID_STEP       = 0.01              # V
+CHARGE_STEP     = 0.04              # V
+FIT_ORDER       = 5
+CHARGE_ORDER    = 4
+IIP2_TONES      = twotone.IIP2.tones    # 2.0 and 2.5 GHz, as the transistors
+IIP3_TONES      = twotone.IIP3.tones    # 4.4 and 4.5 GHz, as the transistors
 EN_NS           = 10                # en rises
 FC_NS           = 100               # fast-charge, four 25 ns cycles
 READY_NS        = 300               # READY, twelve cycles after en
 STEP_STOP_NS    = 600
 TOUCHSTONE      = np.linspace(0.5e9, 10e9, 96)
 
-PROBES = "v(rfin) v(xlna.y) v(rfout) v(lout) v(xlna.g5)"
+PROBES = "v(rfin) v(xlna.y) v(rfout) v(lout) v(xlna.g5) v(xlna.g2) v(xlna.g4)"
+NODE_PROBES = ("v(rfin)", "v(xlna.y)", "v(rfout)", "v(lout)")
+GATES = ("g5", "g2", "g4")
 
 
 def includes():
@@ -65,6 +71,22 @@ def read_inductor():
 # Decks
 # ============================================================================
 
+def blocks_circuit(inductor):
+    return f"""{includes()}
+
+VDDA   vdda  0     {{vdd}}
+VEN    en    0     {{vdd}}
+VFC    fc    0     0
+V4     vdda  vdd4  0
+V5     vdda  vdd5  0
+XLNA   vdda  0 rfin rfout lout en fc ib2 ib5 ibc vdd4 vdd5 isocan_lna
+XBIAS  vdda  0 en fc ib2 ib5 ibc isocan_bias
+
+* Lout's series resistance carries RL's current, behind a feed open at RF
+LFEED  lout  lfeed  1
+RFEED  lfeed 0      {inductor.resistance}"""
+
+
 def blocks_deck(inductor):
     injections = []
     for name in ("ix", "iy", "io", "il"):
@@ -72,20 +94,8 @@ def blocks_deck(inductor):
                           f"ac lin 1 {BLOCK_FREQUENCY} {BLOCK_FREQUENCY}\n"
                           f"wrdata {name}.dat {PROBES}\n"
                           f"alter @{name}[acmag] = 0")
-    holds = ["rhx", "rh4", "rh2", "rh5", "rhy", "rho"]
-    closing = "\n".join(f"alter @{name}[resistance] = 1e-3" for name in holds)
     return f"""ISOCAN model parameters from block runs
-{includes()}
-
-VDDA   vdda  0     {{vdd}}
-VEN    en    0     {{vdd}}
-VFC    fc    0     0
-XLNA   vdda  0 rfin rfout lout en fc ib2 ib5 ibc vdda vdda isocan_lna
-XBIAS  vdda  0 en fc ib2 ib5 ibc isocan_bias
-
-* Lout's series resistance carries RL's current, behind a feed open at RF
-LFEED  lout  lfeed  1
-RFEED  lfeed 0      {inductor.resistance}
+{blocks_circuit(inductor)}
 
 * test currents
 IX     0  rfin     dc 0 ac 0
@@ -93,36 +103,95 @@ IY     0  xlna.y   dc 0 ac 0
 IO     0  rfout    dc 0 ac 0
 IL     0  lout     dc 0 ac 0
 
-* Holds for the DC sweeps. Each stays open (1 Tohm) until it is set to its
-* node's operating point. M2's and M4's gates follow X, as CC2 and CC4 make
-* them do at RF.
-VD     d     0  dc 0
-VD5    d5    0  dc 0
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+op
+
+* nodal matrix, one injection at a time
+{chr(10).join(injections)}
+.endc
+.end
+"""
+
+
+def charge_loops(control, node, probe, name):
+    """Small-signal runs over a coarser grid, driving the control and then the
+    node, for the reactive current at the path's node."""
+    points = " ".join(f"{value:.4f}" for value in charge_points())
+    runs = []
+    for source in (control, node):
+        runs.append(f"alter @{source}[acmag] = 1\n"
+                    f"ac lin 1 {BLOCK_FREQUENCY} {BLOCK_FREQUENCY}\n"
+                    f"let du = $u\n"
+                    f"let dw = $w\n"
+                    f"wrdata charge_{name}_{'control' if source == control else 'node'}.dat {probe} du dw\n"
+                    f"alter @{source}[acmag] = 0")
+    return f"""* charge of the {name} path
+unset appendwrite
+set wr_vecnames
+foreach w {points}
+foreach u {points}
+alter @{control}[dc] = $u
+alter @{node}[dc] = $w
+{chr(10).join(runs)}
+set appendwrite
+unset wr_vecnames
+end
+end
+alter @{control}[dc] = 0
+alter @{node}[dc] = 0"""
+
+
+def charge_points():
+    count = int(round(GRID_SPAN / CHARGE_STEP))
+    return np.arange(-count, count + 1) * CHARGE_STEP
+
+
+def held_circuit(inductor, divisions):
+    """The blocks with every node and gate held, and the control that sets
+    the holds to the operating point.
+
+    M2's and M4's gates follow the swept nodes by the divisions that CC2 and
+    CC4 give at RF.
+    """
+    holds = ["rhx", "rhy", "rho", "rh2", "rh4", "rh5"]
+    closing = "\n".join(f"alter @{name}[resistance] = 1e-3" for name in holds)
+    circuit = f"""{blocks_circuit(inductor)}
+
+* Holds. Each stays open (1 Tohm) until it is set to its node's operating
+* point, so the first op sees the free circuit.
+VDX    dx    0  dc 0 ac 0
+VDY    dy    0  dc 0 ac 0
+VDO    do    0  dc 0 ac 0
+VD5    d5    0  dc 0 ac 0
 VRX    rx    0  dc 0
+VRY    ry    0  dc 0
+VRO    ro    0  dc 0
 VR2    r2    0  dc 0
 VR4    r4    0  dc 0
 VR5    r5    0  dc 0
-VRY    ry    0  dc 0
-VRO    ro    0  dc 0
-BX     hx    0  v = v(rx) + v(d)
-B2     h2    0  v = v(r2) + v(d)
-B4     h4    0  v = v(r4) + v(d)
+BX     hx    0  v = v(rx) + v(dx)
+BY     hy    0  v = v(ry) + v(dy)
+BO     ho    0  v = v(ro) + v(do)
+B2     h2    0  v = v(r2) + {divisions['g2'][0]:.6f} * v(dx) + {divisions['g2'][1]:.6f} * v(dy)
+B4     h4    0  v = v(r4) + {divisions['g4'][0]:.6f} * v(dx) + {divisions['g4'][1]:.6f} * v(do)
 B5     h5    0  v = v(r5) + v(d5)
 RHX    hx    sx  1e12
+RHY    hy    sy  1e12
+RHO    ho    so  1e12
 RH2    h2    s2  1e12
 RH4    h4    s4  1e12
 RH5    h5    s5  1e12
-RHY    ry    sy  1e12
-RHO    ro    so  1e12
 VMX    sx    rfin     0
-VM2    s2    xlna.g2  0
-VM4    s4    xlna.g4  0
-VM5    s5    xlna.g5  0
 VMY    sy    xlna.y   0
 VMO    so    rfout    0
-
-.control
-set num_threads=1
+VM2    s2    xlna.g2  0
+VM4    s4    xlna.g4  0
+VM5    s5    xlna.g5  0"""
+    control = f"""set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
@@ -136,21 +205,66 @@ let g20 = v(xlna.g2)
 let g40 = v(xlna.g4)
 let g50 = v(xlna.g5)
 alter @vrx[dc] = $&x0
+alter @vry[dc] = $&y0
+alter @vro[dc] = $&o0
 alter @vr2[dc] = $&g20
 alter @vr4[dc] = $&g40
 alter @vr5[dc] = $&g50
-alter @vry[dc] = $&y0
-alter @vro[dc] = $&o0
+{closing}"""
+    return circuit, control
 
-* nodal matrix, one injection at a time
-{chr(10).join(injections)}
 
-* path currents over the input and the follower's gate
-{closing}
-dc vd -{SWEEP_SPAN} {SWEEP_SPAN} {SWEEP_STEP}
-wrdata sweep_input.dat i(vmy) i(vmo)
-dc vd5 -{SWEEP_SPAN} {SWEEP_SPAN} {SWEEP_STEP}
-wrdata sweep_follower.dat i(vmo)
+def grids_deck(inductor, divisions):
+    """DC grids of each path's current over its control and its own node, and
+    small-signal runs over a coarser grid for its charge."""
+    span, step = GRID_SPAN, GRID_STEP
+    circuit, control = held_circuit(inductor, divisions)
+    return f"""ISOCAN path currents over DC grids
+{circuit}
+
+.control
+{control}
+
+* input path over X and Y
+dc vdx -{span} {span} {step} vdy -{span} {span} {step}
+wrdata grid_input.dat v(dx) v(dy) i(vmy)
+
+* aux path over X and OUT, with M5's own current to take out
+dc vdx -{span} {span} {step} vdo -{span} {span} {step}
+wrdata grid_aux.dat v(dx) v(do) i(vmo) i(v5)
+
+* follower over its gate and OUT
+dc vd5 -{span} {span} {step} vdo -{span} {span} {step}
+wrdata grid_follower.dat v(d5) v(do) i(v5)
+
+{charge_loops("vdx", "vdy", "i(vmy)", "input")}
+{charge_loops("vdx", "vdo", "i(vmo)", "aux")}
+{charge_loops("vd5", "vdo", "i(vmo)", "follower")}
+.endc
+.end
+"""
+
+
+def noise_deck(inductor, divisions):
+    """Noise currents into the holds at Y and OUT, read through noiseless
+    one-ohm transresistances. Lout's end is grounded at RF, so RL adds
+    exactly its own 4kT/RL at OUT."""
+    circuit, control = held_circuit(inductor, divisions)
+    return f"""ISOCAN device noise at Y and OUT
+{circuit}
+
+HY     ny    0  VMY 1
+HO     no    0  VMO 1
+CLOUT  lout  0  1n
+
+.control
+{control}
+
+* One frequency gives no integrated plot, so each spectrum stays current.
+noise v(ny) vdx lin 1 {CENTRE} {CENTRE}
+wrdata noise_y.dat onoise_spectrum
+noise v(no) vdx lin 1 {CENTRE} {CENTRE}
+wrdata noise_out.dat onoise_spectrum
 .endc
 .end
 """
@@ -186,31 +300,93 @@ wrdata step.dat i(vdda) v(rfout) v(xlna.y)
 # ============================================================================
 
 def nodal_matrices(folder):
-    """Conductance and capacitance at X, Y, OUT and LOUT, and M5's gate map."""
-    columns, gates = [], []
+    """Conductance and capacitance at X, Y, OUT and LOUT, and the gate maps.
+
+    A gate map gives the gate's voltage from the four node voltages, so its
+    X entry is the division of CC2, CC4 or CC5 against the gate's own load.
+    """
+    columns, gates = [], {gate: [] for gate in GATES}
     for name in ("ix", "iy", "io", "il"):
         table = read_wrdata(folder / f"{name}.dat")
-        columns.append([table[probe][0] for probe in ("v(rfin)", "v(xlna.y)", "v(rfout)", "v(lout)")])
-        gates.append(table["v(xlna.g5)"][0])
+        columns.append([table[probe][0] for probe in NODE_PROBES])
+        for gate in GATES:
+            gates[gate].append(table[f"v(xlna.{gate})"][0])
     impedance = np.array(columns, dtype=complex).T
     admittance = np.linalg.inv(impedance)
     omega = 2 * np.pi * BLOCK_FREQUENCY
-    gate_map = np.array(gates, dtype=complex) @ admittance
-    return admittance.real, admittance.imag / omega, gate_map
+    maps = {gate: np.array(values, dtype=complex) @ admittance for gate, values in gates.items()}
+    return admittance.real, admittance.imag / omega, maps
 
 
-def block_core(folder, temperature):
-    conductance, capacitance, gate_map = nodal_matrices(folder)
-    sweep = read_wrdata(folder / "sweep_input.dat")
-    follower = read_wrdata(folder / "sweep_follower.dat")
+def gate_divisions(maps):
+    """How M2's gate follows X and Y, and M4's gate X and OUT, at RF."""
+    return {"g2": (model.gate_division(maps["g2"], model.X), float(maps["g2"][model.Y].real)),
+            "g4": (model.gate_division(maps["g4"], model.X), float(maps["g4"][model.OUT].real))}
+
+
+def path_surfaces(folder):
+    """Input, aux and follower paths fitted to the DC grids."""
+    grid = read_wrdata(folder / "grid_input.dat")
+    input_path = model.power_surface(grid["v(dx)"], grid["v(dy)"], grid["i(vmy)"], FIT_ORDER)
+
+    # M5 feeds OUT too, so its own current is taken out of OUT's
+    grid = read_wrdata(folder / "grid_aux.dat")
+    aux_path = model.power_surface(grid["v(dx)"], grid["v(do)"], grid["i(vmo)"] + grid["i(v5)"], FIT_ORDER)
+
+    grid = read_wrdata(folder / "grid_follower.dat")
+    follower_path = model.power_surface(grid["v(d5)"], grid["v(do)"], -grid["i(v5)"], FIT_ORDER)
+    return input_path, aux_path, follower_path
+
+
+def charge_surface(folder, name, probe):
+    """Charge at a path's node from the reactive currents over its grid."""
+    omega = 2 * np.pi * BLOCK_FREQUENCY
+    by_control = read_wrdata(folder / f"charge_{name}_control.dat")
+    by_node = read_wrdata(folder / f"charge_{name}_node.dat")
+    count = len(charge_points()) ** 2
+    for table in (by_control, by_node):
+        if len(table.scale) != count:
+            raise MeasurementError(f"{table.path}: {len(table.scale)} rows, the grid has {count}")
+    if not (np.allclose(by_control["du"], by_node["du"]) and np.allclose(by_control["dw"], by_node["dw"])):
+        raise MeasurementError(f"charge grids of the {name} path do not share their points")
+    return model.charge_surface(by_control["du"], by_control["dw"], by_control[probe].imag / omega,
+                                by_node[probe].imag / omega, CHARGE_ORDER)
+
+
+def path_charges(folder):
+    """Input, aux and follower charges. The follower's terms in OUT alone are
+    the aux path's too, so they are dropped from it."""
+    follower = charge_surface(folder, "follower", "i(vmo)")
+    follower.coefficients[0, :] = 0
+    return charge_surface(folder, "input", "i(vmy)"), charge_surface(folder, "aux", "i(vmo)"), follower
+
+
+def channel_noise(folder, core):
+    """gamma at Y and at OUT from the noise into the holds there.
+
+    Rf feeds Y and RL feeds OUT, so their own noise is taken out first. The
+    20 kohm sense and replica resistors stay in, as they add 50 uS each.
+    """
+    at_y = read_wrdata(folder / "noise_y.dat")["onoise_spectrum"][0] ** 2
+    at_out = read_wrdata(folder / "noise_out.dat")["onoise_spectrum"][0] ** 2
+    return (model.channel_gamma(at_y, core.temperature, 1 / core.rf, core.gm_in),
+            model.channel_gamma(at_out, core.temperature, 1 / core.rl, core.gm_aux + core.gm5))
+
+
+def block_core(folder, temperature, conductance, capacitance, maps):
+    input_path, aux_path, follower_path = path_surfaces(folder)
+    input_charge, aux_charge, follower_charge = path_charges(folder)
     return model.Core(
         conductance=conductance,
         capacitance=capacitance,
-        follower_gate=gate_map,
-        input_path=model.power_series(sweep.scale, sweep["i(vmy)"]),
-        aux_path=model.power_series(sweep.scale, sweep["i(vmo)"]),
-        follower_path=model.power_series(follower.scale, follower["i(vmo)"]),
+        follower_gate=maps["g5"],
+        input_path=input_path,
+        aux_path=aux_path,
+        follower_path=follower_path,
         temperature=temperature,
+        input_charge=input_charge,
+        aux_charge=aux_charge,
+        follower_charge=follower_charge,
     )
 
 
@@ -233,6 +409,34 @@ def wake_figures(table):
 # Main
 # ============================================================================
 
+def nominal_sample():
+    """True for the corner's own run, false for a mismatch sample."""
+    return not re.search(r"_sample_\d+$", environment("SIGNOFF_DIR").rstrip("/"))
+
+
+def transistor_figures(folder):
+    """The macro's own two-tone intercepts, printed beside the model's."""
+    figures = twotone.measure(folder, macro_includes())
+    return {f"twotone_{name}": value for name, value in figures.items()}
+
+
+def agreement(figures, transistors):
+    """Model against transistors for each intercept whose slope held.
+
+    An intercept that the two-tone bench could not trust is None there, and
+    then its error is left out, so that its row fails as missing.
+    """
+    errors = {}
+    for name, modelled in (("iip3", figures["model_iip3_dbm"]), ("iip2", figures["iip2_dbm"])):
+        measured = transistors[f"twotone_{name}_dbm"]
+        if measured is None:
+            print(f"model: the transistors' {name} slope is {transistors[f'twotone_{name}_slope']:.3g}, "
+                  f"so no {name}_error_db", file=sys.stderr)
+        else:
+            errors[f"{name}_error_db"] = abs(modelled - measured)
+    return errors
+
+
 def main():
     folder = Path(environment("SIGNOFF_DIR"))
     temperature = float(environment("SIGNOFF_TEMP"))
@@ -240,8 +444,13 @@ def main():
     origin = source_of_blocks()
     inductor = read_inductor()
 
-    simulate(folder, "blocks", blocks_deck(inductor), "sweep_follower.dat")
-    core = block_core(folder, temperature)
+    simulate(folder, "blocks", blocks_deck(inductor), "il.dat")
+    conductance, capacitance, maps = nodal_matrices(folder)
+    divisions = gate_divisions(maps)
+    simulate(folder, "grids", grids_deck(inductor, divisions), "grid_follower.dat")
+    simulate(folder, "noise", noise_deck(inductor, divisions), "noise_out.dat")
+    core = block_core(folder, temperature, conductance, capacitance, maps)
+    core.gamma_input, core.gamma_output = channel_noise(folder, core)
     step = simulate(folder, "step", step_deck(), "step.dat")
     bias_tau, servo_tau, error = wake_figures(step)
     reference = simulate(folder, "reference", tied_gain_deck("ISOCAN transistor-level gain at 4.5 GHz", CENTRE, "reference.dat"), "reference.dat")
@@ -251,13 +460,22 @@ def main():
     admittance = model.two_port(core, inductor, TOUCHSTONE)
     write_touchstone(folder / f"isocan_{corner}.s2p", TOUCHSTONE, admittance)
 
+    first, second = IIP3_TONES
+    products = {2 * first - second: model.iip3_dbm(core, inductor, first, second),
+                2 * second - first: model.iip3_dbm(core, inductor, second, first)}
     figures = {
         "gain_error_db":       abs(model_db - transistor_db),
         "model_gain_db":       model_db,
         f"{origin}_gain_db":   transistor_db,
         "model_nf_db":         model.noise_figure_db(core, inductor, CENTRE),
+        "model_nf_gamma1_db":  model.noise_figure_db(core, inductor, CENTRE, gamma=1.0),
+        "gamma_input":         core.gamma_input,
+        "gamma_output":        core.gamma_output,
         "iip2_dbm":            model.iip2_dbm(core, inductor, *IIP2_TONES),
-        "model_iip3_dbm":      model.iip3_dbm(core, inductor, *IIP3_TONES),
+        "model_iip3_dbm":      model.worse_iip3_dbm(core, inductor, *IIP3_TONES),
+        "cc2_division":        divisions["g2"][0],
+        "cc4_division":        divisions["g4"][0],
+        "cc5_division":        float(maps["g5"][model.Y].real),
         "gm_in_ms":            core.gm_in * 1e3,
         "gm_aux_ms":           core.gm_aux * 1e3,
         "gm5_ms":              core.gm5 * 1e3,
@@ -274,6 +492,16 @@ def main():
         "servo_tau_ns":        servo_tau * 1e9,
         "wake_error_db":       float(20 * np.log10(1 + error)),
     }
+    for frequency, value in products.items():
+        figures[f"model_iip3_at_{twotone.gigahertz(frequency)}_dbm"] = value
+
+    # The two-tone transients take minutes, so they run at the corner's own
+    # sample alone.
+    if nominal_sample():
+        transistors = transistor_figures(folder)
+        figures.update(agreement(figures, transistors))
+        figures.update({name: value for name, value in transistors.items() if value is not None})
+
     for name, value in figures.items():
         if not np.isfinite(value):
             raise MeasurementError(f"{name} is not finite")

@@ -18,7 +18,7 @@ XDUT   rfin  rfout vdda vddd 0 vdda vdda isocan_tied
 XMIX   rfout mixer_load
 
 * copy of XM4C in the LNA core, for a vds sweep at its own operating point
-XT4C   td    0     ts    tb   sg13_lv_pmos w=124u l=0.13u ng=62 as=24.4p ad=23.6p ps=154u pd=148u
+XT4C   td    0     ts    tb   sg13_lv_pmos w=140u l=0.13u ng=70 as=27.2p ad=26.6p ps=171.2u pd=166.6u
 VTS    ts    0     dc 0.8
 VTB    tb    0     {vdd}
 VTD    td    0     dc 0.4

@@ -7,8 +7,11 @@
 # off-chip Lin and pad, and the mixer load.
 
 from dataclasses import dataclass, field
+from itertools import combinations
+from math import comb
 
 import numpy as np
+from scipy import linalg, stats
 
 from .checks import MeasurementError
 from .rf import BOLTZMANN, KELVIN_OFFSET, MIXER_C, MIXER_R, T0, Z0
@@ -26,7 +29,7 @@ Q_FREQUENCY = 4.5e9             # Hz
 X, Y, OUT, LOUT = range(4)
 NODES = ("x", "y", "out", "lout")
 
-# Channel noise factor of the short-channel devices, taken once for all paths
+# Channel noise factor where no block run gives one
 GAMMA = 1.0
 
 
@@ -38,18 +41,42 @@ def kelvin(celsius):
 # Block parameters
 # ============================================================================
 
-@dataclass
 class Path:
     """Current that one signal path draws from its node, as a power series.
 
-    current = c1 u + c2 u^2 + c3 u^3 about the operating point, with u the
-    path's control voltage (X for the input and aux paths, the gate-source
-    voltage for the follower).
+    current = sum of c[j, k] u^j w^k about the operating point, with u the
+    path's control voltage (X for the input and aux paths, M5's gate for the
+    follower) and w the voltage at the node that the path drives (Y for the
+    input path, OUT for the others). Path(c1, c2, c3) is the series in u alone.
     """
 
-    c1: float
-    c2: float
-    c3: float
+    def __init__(self, c1=0.0, c2=0.0, c3=0.0, coefficients=None):
+        if coefficients is None:
+            coefficients = np.zeros((4, 4))
+            coefficients[1:, 0] = (c1, c2, c3)
+        coefficients = np.array(coefficients, dtype=float)
+        if coefficients.ndim != 2 or coefficients.shape[0] != coefficients.shape[1]:
+            raise MeasurementError("path coefficients: expected a square table")
+        self.coefficients = coefficients
+
+    @property
+    def order(self):
+        return self.coefficients.shape[0] - 1
+
+    @property
+    def c1(self):
+        return float(self.coefficients[1, 0])
+
+    @property
+    def c2(self):
+        return float(self.coefficients[2, 0])
+
+    @property
+    def c3(self):
+        return float(self.coefficients[3, 0]) if self.order >= 3 else 0.0
+
+    def __repr__(self):
+        return f"Path(c1={self.c1:.4g}, c2={self.c2:.4g}, c3={self.c3:.4g}, order={self.order})"
 
 
 @dataclass
@@ -58,7 +85,8 @@ class Core:
 
     conductance and capacitance are the block's nodal matrices (Y = G + jwC),
     measured at one frequency well below the band. follower_gate maps the node
-    voltages to M5's gate voltage through CC5.
+    voltages to M5's gate voltage through CC5. Each path has a current and a
+    charge, both power series in the path's (u, w).
     """
 
     conductance: np.ndarray
@@ -68,7 +96,13 @@ class Core:
     aux_path: Path
     follower_path: Path
     temperature: float = 27.0
+    input_charge: Path = field(default_factory=Path)
+    aux_charge: Path = field(default_factory=Path)
+    follower_charge: Path = field(default_factory=Path)
+    gamma_input: float = GAMMA
+    gamma_output: float = GAMMA
     paths: dict = field(init=False)
+    charges: dict = field(init=False)
 
     def __post_init__(self):
         for name in ("conductance", "capacitance"):
@@ -80,10 +114,12 @@ class Core:
         if gate.shape != (4,) or not np.all(np.isfinite(gate)):
             raise MeasurementError("follower_gate: expected four finite entries")
         self.follower_gate = gate
-        for path in (self.input_path, self.aux_path, self.follower_path):
-            if not all(np.isfinite([path.c1, path.c2, path.c3])):
+        for path in (self.input_path, self.aux_path, self.follower_path,
+                     self.input_charge, self.aux_charge, self.follower_charge):
+            if not np.all(np.isfinite(path.coefficients)):
                 raise MeasurementError("path coefficients must be finite")
         self.paths = {"input": self.input_path, "aux": self.aux_path, "follower": self.follower_path}
+        self.charges = {"input": self.input_charge, "aux": self.aux_charge, "follower": self.follower_charge}
 
     # Named parameters of section 1
     @property
@@ -234,15 +270,19 @@ def two_port(core, inductor, frequencies):
 # Noise
 # ============================================================================
 
-def noise_sources(core, inductor, frequency, gamma=GAMMA):
+def noise_sources(core, inductor, frequency, gamma=None):
     """Current noise densities (A^2/Hz) as (node vector, density) pairs.
 
     The paper's equation (2) counts the channel noise of the input, aux and
     follower devices, Rf and RL. ISOCAN adds the losses of Lin, Lout and the
-    mixer load, each passive one-port as 4kT Re(Y) across its terminals.
+    mixer load, each passive one-port as 4kT Re(Y) across its terminals. The
+    devices at Y take the core's gamma_input and those at OUT its
+    gamma_output, unless one gamma is given for all.
     """
     temperature = kelvin(core.temperature)
     four_kt = 4 * BOLTZMANN * temperature
+    at_input = core.gamma_input if gamma is None else gamma
+    at_output = core.gamma_output if gamma is None else gamma
     sources = []
 
     def across(first, second, density):
@@ -253,9 +293,9 @@ def noise_sources(core, inductor, frequency, gamma=GAMMA):
         sources.append((vector, density))
 
     across(X, Y, four_kt / core.rf)
-    across(Y, None, four_kt * gamma * core.gm_in)
-    across(OUT, None, four_kt * gamma * core.gm_aux)
-    across(OUT, None, four_kt * gamma * core.gm5)
+    across(Y, None, four_kt * at_input * core.gm_in)
+    across(OUT, None, four_kt * at_output * core.gm_aux)
+    across(OUT, None, four_kt * at_output * core.gm5)
     across(OUT, LOUT, four_kt / core.rl)
     across(LOUT, None, four_kt * inductor.admittance(frequency).real)
     across(OUT, None, four_kt * mixer_admittance(frequency).real)
@@ -267,7 +307,7 @@ def noise_sources(core, inductor, frequency, gamma=GAMMA):
     return sources
 
 
-def noise_factor(core, inductor, frequency, gamma=GAMMA):
+def noise_factor(core, inductor, frequency, gamma=None):
     """F = 1 + (output noise less the source's) / (source noise at 290 K), equation (3)."""
     voltages, impedance = transfer(core, inductor, frequency)
     output = sum(density * abs(impedance[OUT] @ vector) ** 2
@@ -276,30 +316,77 @@ def noise_factor(core, inductor, frequency, gamma=GAMMA):
     return float(1 + output / source)
 
 
-def noise_figure_db(core, inductor, frequency, gamma=GAMMA):
+def noise_figure_db(core, inductor, frequency, gamma=None):
     return float(10 * np.log10(noise_factor(core, inductor, frequency, gamma)))
+
+
+def channel_gamma(density, temperature, resistive, transconductance):
+    """Channel noise factor from a short-circuit noise current at a node.
+
+    density is the node's noise current (A^2/Hz) with every other node held,
+    resistive the conductance of the resistors that feed the same node, and
+    transconductance that of the devices whose noise the model puts there.
+    """
+    four_kt = 4 * BOLTZMANN * kelvin(temperature)
+    gamma = (density / four_kt - resistive) / transconductance
+    if not np.isfinite(gamma) or gamma <= 0:
+        raise MeasurementError(f"channel noise factor {gamma:.4g} is not positive")
+    return float(gamma)
 
 
 # ============================================================================
 # Nonlinearity
 # ============================================================================
 
-def controls(core, voltages):
-    """Control voltage of each path from the node voltages."""
-    gate = core.follower_gate @ voltages
-    return {"input": voltages[X], "aux": voltages[X], "follower": gate - voltages[OUT]}
-
-
 PATH_NODE = {"input": Y, "aux": OUT, "follower": OUT}
 
 
-def product_at_output(core, inductor, frequency, currents):
-    """Output voltage of distortion currents injected at each path's node."""
+def controls(core, voltages):
+    """(u, w) of each path from the node voltages."""
+    gate = core.follower_gate @ voltages
+    return {"input": (voltages[X], voltages[Y]),
+            "aux": (voltages[X], voltages[OUT]),
+            "follower": (gate, voltages[OUT])}
+
+
+def symmetric_form(path, arguments):
+    """The path's terms of degree len(arguments) as a symmetric multilinear form.
+
+    Each argument is a (u, w) pair of phasors. A term c u^j w^k takes u from j
+    of the arguments and w from the rest, averaged over every such choice.
+    """
+    degree = len(arguments)
+    total = 0j
+    for power in range(max(0, degree - path.order), min(degree, path.order) + 1):
+        coefficient = path.coefficients[power, degree - power]
+        if coefficient == 0:
+            continue
+        value = 0j
+        for chosen in combinations(range(degree), power):
+            term = 1 + 0j
+            for index, (u, w) in enumerate(arguments):
+                term *= u if index in chosen else w
+            value += term
+        total += coefficient * value / comb(degree, power)
+    return total
+
+
+def response(core, inductor, frequency, currents):
+    """Node voltages of currents drawn at each path's node, the source at rest.
+
+    A negative frequency gives the conjugate of the positive one's response,
+    as every admittance of the network is a function of j omega.
+    """
     _, impedance = transfer(core, inductor, frequency)
     drive = np.zeros(4, dtype=complex)
     for name, current in currents.items():
         drive[PATH_NODE[name]] -= current
-    return impedance[OUT] @ drive
+    return impedance @ drive
+
+
+def product_at_output(core, inductor, frequency, currents):
+    """Output voltage of distortion currents injected at each path's node."""
+    return response(core, inductor, frequency, currents)[OUT]
 
 
 def emf_dbm(amplitude):
@@ -307,21 +394,43 @@ def emf_dbm(amplitude):
     return float(10 * np.log10(amplitude ** 2 / (8 * Z0) / 1e-3))
 
 
+def referred_product(core, inductor, frequency, currents):
+    """Distortion at OUT divided by the gain to OUT at the product's frequency."""
+    output = product_at_output(core, inductor, frequency, currents)
+    wanted, _ = transfer(core, inductor, frequency)
+    return abs(output / wanted[OUT])
+
+
+def distortion(core, frequency, arguments, scale=1.0):
+    """Currents drawn at each path's node at frequency by its terms of one degree.
+
+    arguments holds each path's (u, w) pairs, one for each factor of the
+    product, so their count is the degree. A charge term adds j omega times
+    the same form.
+    """
+    omega = 2 * np.pi * frequency
+    return {name: scale * (symmetric_form(core.paths[name], pairs)
+                           + 1j * omega * symmetric_form(core.charges[name], pairs))
+            for name, pairs in arguments.items()}
+
+
+def conjugate(control):
+    return {name: tuple(np.conj(value) for value in pair) for name, pair in control.items()}
+
+
 def iip2_dbm(core, inductor, first, second):
     """IIP2 for tones at first and second, the product at their sum.
 
-    Each path's current c2 u_a u_b is carried to OUT by the network at the sum
-    frequency and referred to the source through the gain there. The
+    Each path's second-order current is carried to OUT by the network at the
+    sum frequency and referred to the source through the gain there. The
     intercept is the EMF at which that input-referred product equals a tone.
     """
-    product_frequency = first + second
     tone_a, _ = transfer(core, inductor, first)
     tone_b, _ = transfer(core, inductor, second)
     control_a, control_b = controls(core, tone_a), controls(core, tone_b)
-    currents = {name: path.c2 * control_a[name] * control_b[name] for name, path in core.paths.items()}
-    output = product_at_output(core, inductor, product_frequency, currents)
-    wanted, _ = transfer(core, inductor, product_frequency)
-    referred = abs(output / wanted[OUT])
+    product = first + second
+    currents = distortion(core, product, {name: [control_a[name], control_b[name]] for name in core.paths})
+    referred = referred_product(core, inductor, product, currents)
     if referred == 0:
         raise MeasurementError("no second-order product, so IIP2 is unbounded")
     return emf_dbm(1 / referred)
@@ -330,21 +439,44 @@ def iip2_dbm(core, inductor, first, second):
 def iip3_dbm(core, inductor, first, second):
     """IIP3 for tones at first and second, the product at 2 first - second.
 
-    Only the third-order terms of each path count. Second-order products mixed
-    again at the difference and double frequencies are left out.
+    The third-order terms act on the tones directly. The second-order terms
+    act twice: their products at the difference and double frequencies set
+    node voltages, which mix once more with the tones.
     """
-    product_frequency = 2 * first - second
     tone_a, _ = transfer(core, inductor, first)
     tone_b, _ = transfer(core, inductor, second)
-    control_a, control_b = controls(core, tone_a), controls(core, tone_b)
-    currents = {name: 0.75 * path.c3 * control_a[name] ** 2 * np.conj(control_b[name])
-                for name, path in core.paths.items()}
-    output = product_at_output(core, inductor, product_frequency, currents)
-    wanted, _ = transfer(core, inductor, product_frequency)
-    referred = abs(output / wanted[OUT])
+    control_a = controls(core, tone_a)
+    control_b = conjugate(controls(core, tone_b))
+    product = 2 * first - second
+    currents = distortion(core, product, {name: [control_a[name], control_a[name], control_b[name]]
+                                          for name in core.paths}, 0.75)
+
+    # second-order terms mixed again
+    difference_currents = distortion(core, first - second, {name: [control_a[name], control_b[name]]
+                                                             for name in core.paths})
+    double_currents = distortion(core, 2 * first, {name: [control_a[name], control_a[name]]
+                                                   for name in core.paths}, 0.5)
+    if any(difference_currents.values()) or any(double_currents.values()):
+        if first == second:
+            raise MeasurementError("IIP3 with second-order terms needs two distinct tones")
+        difference = controls(core, response(core, inductor, first - second, difference_currents))
+        double = controls(core, response(core, inductor, 2 * first, double_currents))
+        for name, value in distortion(core, product, {name: [control_a[name], difference[name]]
+                                                      for name in core.paths}).items():
+            currents[name] += value
+        for name, value in distortion(core, product, {name: [control_b[name], double[name]]
+                                                      for name in core.paths}).items():
+            currents[name] += value
+
+    referred = referred_product(core, inductor, product, currents)
     if referred == 0:
         raise MeasurementError("no third-order product, so IIP3 is unbounded")
     return emf_dbm(np.sqrt(1 / referred))
+
+
+def worse_iip3_dbm(core, inductor, first, second):
+    """The lower IIP3 of the two products, at 2 first - second and 2 second - first."""
+    return min(iip3_dbm(core, inductor, first, second), iip3_dbm(core, inductor, second, first))
 
 
 def power_series(voltage, current, order=5):
@@ -361,6 +493,84 @@ def power_series(voltage, current, order=5):
     return Path(float(coefficients[1]), float(coefficients[2]), float(coefficients[3]))
 
 
+def power_surface(control, node, current, order=5):
+    """Least-squares fit of current(control, node) of total degree order.
+
+    Both voltages are offsets from the operating point. The constant term is
+    fitted and dropped. Each voltage is scaled to its span before the fit to
+    keep the system well conditioned.
+    """
+    control, node, current = (np.asarray(values, dtype=float).ravel() for values in (control, node, current))
+    powers = [(j, k) for j in range(order + 1) for k in range(order + 1 - j)]
+    if not control.size == node.size == current.size or control.size < len(powers) + 2:
+        raise MeasurementError("grid: too few or mismatched points for the fit")
+    if not (np.all(np.isfinite(control)) and np.all(np.isfinite(node)) and np.all(np.isfinite(current))):
+        raise MeasurementError("grid: holds NaN or infinity")
+    if not (control.min() < 0 < control.max() and node.min() < 0 < node.max()):
+        raise MeasurementError("grid: does not straddle the operating point")
+
+    control_span, node_span = np.abs(control).max(), np.abs(node).max()
+    design = np.column_stack([(control / control_span) ** j * (node / node_span) ** k for j, k in powers])
+    solution, _, rank, _ = linalg.lstsq(design, current)
+    if rank < len(powers):
+        raise MeasurementError("grid: the points do not fix every term of the fit")
+
+    coefficients = np.zeros((order + 1, order + 1))
+    for (j, k), value in zip(powers, solution):
+        coefficients[j, k] = value / (control_span ** j * node_span ** k)
+    coefficients[0, 0] = 0.0
+    return Path(coefficients=coefficients)
+
+
+def charge_surface(control, node, by_control, by_node, order=4):
+    """Least-squares fit of a charge q(control, node) to its two capacitances.
+
+    by_control and by_node are dq/du and dq/dw at each grid point (from the
+    reactive currents of small-signal runs there). Both sets are fitted at
+    once, so a charge function exists even where the two disagree slightly.
+    """
+    control, node, by_control, by_node = (np.asarray(values, dtype=float).ravel()
+                                          for values in (control, node, by_control, by_node))
+    powers = [(j, k) for j in range(order + 1) for k in range(order + 1 - j) if j + k > 0]
+    if not control.size == node.size == by_control.size == by_node.size or 2 * control.size < len(powers) + 2:
+        raise MeasurementError("charge grid: too few or mismatched points for the fit")
+    if not all(np.all(np.isfinite(values)) for values in (control, node, by_control, by_node)):
+        raise MeasurementError("charge grid: holds NaN or infinity")
+    if not (control.min() < 0 < control.max() and node.min() < 0 < node.max()):
+        raise MeasurementError("charge grid: does not straddle the operating point")
+
+    control_span, node_span = np.abs(control).max(), np.abs(node).max()
+    u, w = control / control_span, node / node_span
+
+    def monomial(base, power):
+        return base ** power if power > 0 else np.ones_like(base)
+
+    def derivative(base, power):
+        return power * base ** (power - 1) if power > 0 else np.zeros_like(base)
+
+    # each column in scaled units, rows scaled back to farads per volt
+    upper = np.column_stack([derivative(u, j) * monomial(w, k) / control_span for j, k in powers])
+    lower = np.column_stack([monomial(u, j) * derivative(w, k) / node_span for j, k in powers])
+    design = np.vstack([upper, lower])
+    measured = np.concatenate([by_control, by_node])
+    solution, _, rank, _ = linalg.lstsq(design, measured)
+    if rank < len(powers):
+        raise MeasurementError("charge grid: the points do not fix every term of the fit")
+
+    coefficients = np.zeros((order + 1, order + 1))
+    for (j, k), value in zip(powers, solution):
+        coefficients[j, k] = value / (control_span ** j * node_span ** k)
+    return Path(coefficients=coefficients)
+
+
+def gate_division(gate_map, node=X):
+    """Fraction of a node's voltage that reaches a gate, from the gate's map."""
+    value = complex(gate_map[node])
+    if not np.isfinite(value) or not 0 < value.real <= 1:
+        raise MeasurementError(f"gate division {value.real:.4g} is outside 0 to 1")
+    return value.real
+
+
 # ============================================================================
 # Wake-up
 # ============================================================================
@@ -369,7 +579,10 @@ def settling_tau(time, value, start):
     """Time constant of the last approach of value to its end value.
 
     A straight line is fitted to log|value - end| from start until the error
-    falls under 0.1% of the end value, where the step's resolution ends.
+    falls under 0.1% of the end value, where the step's resolution ends. The
+    fit stays in the log domain, because a servo that overshoots passes
+    through zero error, and a fit of the exponential itself would hang on
+    those points.
     """
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
@@ -378,10 +591,10 @@ def settling_tau(time, value, start):
     window = (time >= start) & (error > 1e-3 * abs(final))
     if np.count_nonzero(window) < 5:
         raise MeasurementError("settling: too few points above the end value's resolution")
-    slope, _ = np.polyfit(time[window], np.log(error[window]), 1)
-    if slope >= 0:
+    line = stats.linregress(time[window], np.log(error[window]))
+    if not line.slope < 0:
         raise MeasurementError("settling: the step does not settle")
-    return float(-1 / slope)
+    return float(-1 / line.slope)
 
 
 def settled_error(time, value, start, tau, at):

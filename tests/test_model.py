@@ -122,6 +122,27 @@ def test_device_noise_raises_noise_factor():
     assert model.noise_factor(block, INDUCTOR, 4.5e9) > model.noise_factor(block, INDUCTOR, 4.5e9, gamma=0.0)
 
 
+def test_channel_gamma_takes_out_the_resistors():
+    four_kt = 4 * model.BOLTZMANN * model.kelvin(85.0)
+    density = four_kt * (1.3 * 30e-3 + 1 / 775.0)
+    assert model.channel_gamma(density, 85.0, 1 / 775.0, 30e-3) == pytest.approx(1.3, rel=1e-12)
+
+
+def test_noise_below_the_resistors_own_fails():
+    four_kt = 4 * model.BOLTZMANN * model.kelvin(27.0)
+    with pytest.raises(MeasurementError):
+        model.channel_gamma(0.5 * four_kt / 775.0, 27.0, 1 / 775.0, 30e-3)
+
+
+def test_core_gammas_set_the_device_noise():
+    block = amplifier()
+    block.gamma_input, block.gamma_output = 0.0, 0.0
+    quiet = model.noise_factor(block, INDUCTOR, 4.5e9)
+    assert quiet == pytest.approx(model.noise_factor(block, INDUCTOR, 4.5e9, gamma=0.0), rel=1e-12)
+    block.gamma_output = 1.3
+    assert model.noise_factor(block, INDUCTOR, 4.5e9) > quiet
+
+
 def test_lin_resistance_gives_q_of_15():
     assert 2 * np.pi * 4.5e9 * model.LIN / model.lin_resistance() == pytest.approx(15)
 
@@ -166,6 +187,111 @@ def test_pure_cube_law_gives_its_intercept():
     tone, _ = model.transfer(block, INDUCTOR, first)
     expected = np.sqrt(4 / 3 * abs(c1 / c3)) / abs(tone[X])
     assert model.iip3_dbm(block, INDUCTOR, first, second) == pytest.approx(model.emf_dbm(expected), abs=1e-9)
+
+
+def test_symmetric_form_averages_over_the_factors():
+    path = model.Path(coefficients=[[0, 0, 3.0], [0, 2.0, 0], [5.0, 0, 0]])
+    first, second = (1.0 + 1j, 2.0), (0.5, -1.0j)
+    expected = 5.0 * first[0] * second[0] + 2.0 * (first[0] * second[1] + second[0] * first[1]) / 2 \
+        + 3.0 * first[1] * second[1]
+    assert model.symmetric_form(path, [first, second]) == pytest.approx(expected, rel=1e-12)
+
+
+def test_symmetric_form_of_a_cube_is_the_cube():
+    path = model.Path(coefficients=[[0, 0, 0, 0], [0, 0, 0, 0], [0, 4.0, 0, 0], [0, 0, 0, 0]])
+    pair = (0.3, -0.2)
+    assert model.symmetric_form(path, [pair, pair, pair]) == pytest.approx(4.0 * 0.3 ** 2 * -0.2, rel=1e-12)
+
+
+def grid(count, low=-0.08, high=0.08):
+    """Control and node offsets over a square grid about the operating point."""
+    control, node = np.meshgrid(np.linspace(-0.08, 0.08, count), np.linspace(low, high, count))
+    return control.ravel(), node.ravel()
+
+
+def test_power_surface_recovers_polynomial():
+    control, node = grid(17)
+    current = (1e-3 + 40e-3 * control + 5e-3 * node + 50e-3 * control ** 2 + 9e-3 * control * node
+               - 0.7e-3 * node ** 2 - 45e-3 * control ** 3 + 36e-3 * control ** 2 * node - 20e-3 * control * node ** 2
+               + 4e-3 * node ** 3 + 0.2 * control ** 5)
+    path = model.power_surface(control, node, current, order=5)
+    expected = {(1, 0): 40e-3, (0, 1): 5e-3, (2, 0): 50e-3, (1, 1): 9e-3, (0, 2): -0.7e-3,
+                (3, 0): -45e-3, (2, 1): 36e-3, (1, 2): -20e-3, (0, 3): 4e-3, (5, 0): 0.2}
+    for (j, k), value in expected.items():
+        assert path.coefficients[j, k] == pytest.approx(value, rel=1e-6, abs=1e-12)
+    assert path.coefficients[0, 0] == 0
+    assert (path.c1, path.c2, path.c3) == pytest.approx((40e-3, 50e-3, -45e-3), rel=1e-6)
+
+
+def test_power_surface_on_one_side_of_the_node_fails():
+    control, node = grid(9, low=0.01)
+    with pytest.raises(MeasurementError):
+        model.power_surface(control, node, control + node)
+
+
+def test_power_surface_on_a_line_fails():
+    control = np.linspace(-0.08, 0.08, 41)
+    with pytest.raises(MeasurementError):
+        model.power_surface(control, control, control ** 2)
+
+
+def test_charge_surface_recovers_its_gradient():
+    control, node = grid(5)
+    # q = 150f u + 230f w - 85f u^2 + 13f u w + 33f w^2 + 120f u^3
+    by_control = 150e-15 - 170e-15 * control + 13e-15 * node + 360e-15 * control ** 2
+    by_node = 230e-15 + 13e-15 * control + 66e-15 * node
+    charge = model.charge_surface(control, node, by_control, by_node, order=4)
+    expected = {(1, 0): 150e-15, (0, 1): 230e-15, (2, 0): -85e-15, (1, 1): 13e-15, (0, 2): 33e-15, (3, 0): 120e-15}
+    for (j, k), value in expected.items():
+        assert charge.coefficients[j, k] == pytest.approx(value, rel=1e-6, abs=1e-22)
+
+
+def test_square_law_in_the_node_gives_its_intercept():
+    c1, c02 = 40e-3, 20e-3
+    block = amplifier(gm_aux=c1, aux=model.Path(coefficients=[[0, 0, c02], [c1, 0, 0], [0, 0, 0]]))
+    first, second = 2.0e9, 2.5e9
+    tone_a, _ = model.transfer(block, INDUCTOR, first)
+    tone_b, _ = model.transfer(block, INDUCTOR, second)
+    wanted, _ = model.transfer(block, INDUCTOR, first + second)
+    _, impedance = model.transfer(block, INDUCTOR, first + second)
+    product = abs(impedance[OUT, OUT] * c02 * tone_a[OUT] * tone_b[OUT])
+    expected = abs(wanted[OUT]) / product
+    assert model.iip2_dbm(block, INDUCTOR, first, second) == pytest.approx(model.emf_dbm(expected), abs=1e-9)
+
+
+def test_charge_product_grows_with_its_frequency():
+    c1, q20 = 40e-3, -80e-15
+    block = amplifier(gm_aux=c1, aux=model.Path(c1, 0.0, 0.0))
+    block = model.Core(conductance=block.conductance, capacitance=block.capacitance, follower_gate=block.follower_gate,
+                       input_path=FLAT, aux_path=block.aux_path, follower_path=FLAT,
+                       aux_charge=model.Path(0.0, q20, 0.0))
+    first, second = 2.0e9, 2.5e9
+    tone_a, _ = model.transfer(block, INDUCTOR, first)
+    tone_b, _ = model.transfer(block, INDUCTOR, second)
+    wanted, impedance = model.transfer(block, INDUCTOR, first + second)
+    current = 2j * np.pi * (first + second) * q20 * tone_a[X] * tone_b[X]
+    expected = abs(wanted[OUT]) / abs(impedance[OUT, OUT] * current)
+    assert model.iip2_dbm(block, INDUCTOR, first, second) == pytest.approx(model.emf_dbm(expected), abs=1e-9)
+
+
+def test_tenfold_square_term_lowers_iip3_by_20_db():
+    # With no cube term, IM3 comes only from the square term acting twice.
+    low = amplifier(gm_aux=40e-3, aux=model.Path(40e-3, 5e-3, 0.0))
+    high = amplifier(gm_aux=40e-3, aux=model.Path(40e-3, 50e-3, 0.0))
+    drop = model.iip3_dbm(low, INDUCTOR, 4.4e9, 4.5e9) - model.iip3_dbm(high, INDUCTOR, 4.4e9, 4.5e9)
+    assert drop == pytest.approx(20.0, abs=1e-9)
+
+
+def test_square_term_with_equal_tones_fails():
+    block = amplifier(gm_aux=40e-3, aux=model.Path(40e-3, 5e-3, 0.0))
+    with pytest.raises(MeasurementError):
+        model.iip3_dbm(block, INDUCTOR, 4.5e9, 4.5e9)
+
+
+def test_worse_product_is_the_lower_intercept():
+    block = amplifier(gm_aux=40e-3, aux=model.Path(40e-3, 5e-3, -70e-3))
+    both = (model.iip3_dbm(block, INDUCTOR, 4.4e9, 4.5e9), model.iip3_dbm(block, INDUCTOR, 4.5e9, 4.4e9))
+    assert model.worse_iip3_dbm(block, INDUCTOR, 4.4e9, 4.5e9) == min(both)
 
 
 def test_linear_paths_have_no_intercept():
