@@ -98,6 +98,13 @@ foreach {name width length} $cap_table {
 # Painting
 # ============================================================================
 
+proc require {condition message} {
+    if {![uplevel 1 [list expr $condition]]} {
+        puts "isocan_lna: $message"
+        quit -noprompt
+    }
+}
+
 proc rect {layer x1 y1 x2 y2} {
     box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
     paint $layer
@@ -110,8 +117,29 @@ proc hwire {layer y x1 x2 {width 0.3}} {
 }
 proc vwire {layer x y1 y2 {width 0.3}} {
     set half [expr {$width / 2.0}]
+    if {$layer eq "m4"} {
+        lappend ::risers [list $x [expr {min($y1, $y2)}] [expr {max($y1, $y2)}]]
+    }
     rect $layer [expr {$x - $half}] [expr {min($y1, $y2) - $half}] \
         [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
+}
+
+# Metal4 risers drawn so far, so that later ones keep 0.6 um from them
+set risers {}
+proc busy {x y1 y2} {
+    foreach riser $::risers {
+        lassign $riser xr low high
+        if {abs($xr - $x) < 0.6 && $low < max($y1, $y2) + 0.5 && $high > min($y1, $y2) - 0.5} {
+            return 1
+        }
+    }
+    return 0
+}
+proc free_x {x y1 y2 step} {
+    while {[busy $x $y1 $y2]} {
+        set x [expr {$x + $step}]
+    }
+    return $x
 }
 
 proc cut {x y low} {
@@ -328,6 +356,7 @@ proc res_end {kind l yc side} {
 set vmim_pitch 1.26
 proc cap {name w l x y} {
     global vmim_pitch
+    require {max($w, $l) <= 30.0} "$name of $w x $l um is over the kit's 30 um side"
     box 0 0 0 0
     magic::gencell sg13g2::cap_cmim $name w $w l $l doports 0
     centre $name $x $y
@@ -496,8 +525,16 @@ proc draw_tracks {} {
 # on top with RB2 and RB4 under them. Y, X and the four gate nets keep off
 # the bus.
 
+# bias resistors in a field left of the bus, with the nets of their ends
+#             name   bottom  top
+set field {
+              RPB    pb      pcas
+}
+set field_pitch 2.0
+set field_right [expr {1.0 + $field_pitch * ([llength $field] / 3 - 1) + 1.4}]
+
 set gap      0.42
-set bus_x    13.4
+set bus_x    [expr {$field_right + 1.0}]
 
 set spine_nets {vss xr d2 pcas pb g4s sen vdda b4 oa outr en enb fc fcb}
 set k 0
@@ -796,9 +833,13 @@ for {set k 1} {$k <= [last M4C]} {incr k 2} {
 for {set k 0} {$k <= [last M4C]} {incr k 8} {
     hook a4 [col M4C $k] [source_y M4C] C3
 }
+# gate ties only over the input row's ring, where no other riser runs
 for {set k 5} {$k < [last M4C]} {incr k 8} {
-    gate_pad M4C [col M4C $k] -1
-    tie [col M4C $k] [gate_y M4C -1] $strip_s2
+    set xk [col M4C $k]
+    if {$xk < $n1_right && ![busy $xk [gate_y M4C -1] $strip_s2]} {
+        gate_pad M4C $xk -1
+        tie $xk [gate_y M4C -1] $strip_s2
+    }
 }
 
 # ============================================================================
@@ -831,8 +872,18 @@ foreach {name first} {M2A 3 M2B 1} {
         if {$xk > [col M1 0] + 0.3 && $xk < [col M1 [last M1]] - 0.3 && $xk < $pa_left - 0.6} {
             link $xk [drain_y M1] [drain_y $name]
             lappend y_links $xk
+            set linked($name) 1
         }
     }
+}
+
+# M2B beyond the end of M1 takes Y from M2A over the diode on Metal5
+if {![info exists linked(M2B)]} {
+    set xa [col M2A [expr {[last M2A] - 1 + [last M2A] % 2}]]
+    set xb [col M2B 1]
+    stack $xa [drain_y M2A] 3 5
+    stack $xb [drain_y M2B] 3 5
+    hwire m5 [drain_y M2A] $xa $xb
 }
 
 # mirror diode to d2
@@ -899,7 +950,21 @@ set right_edge [expr {max($right_edge, $pc_right + 2.0)}]
 # fast-charge gates stand beside them, out of the well.
 set small_p {SPD_D2 SPD_B4 SPD_G4S SPD_PB SPD_PBF INVEN_P INVFC_P SFC_SP SPD_G2 SFC_2P}
 set x [switches $small_p $group_x $yc_pd C5 C6 [expr {$yc_pd - 2.05}] vdda]
-set x [expr {max($x, [col M4A 3] - 0.66 - 1.53)}]
+
+# CC2 takes the g2 riser 2 um inside its right edge. CC4 stands right of it
+# and takes the g4 riser at most 3 um inside its right edge and as far
+# inside its left, so the g4 switches move right when the capacitors grow.
+lassign $cspec(CC2) w2
+lassign $cspec(CC4) w4
+set x_g2  [col SFC_2P 1]
+set reach [expr {$w4 / 2.0 - 3.0}]
+set xc2   [expr {round(($x_g2 - $w2 / 2.0 + 2.0) / $vmim_pitch) * $vmim_pitch}]
+set xc4   [expr {ceil(($xc2 + ($w2 + $w4) / 2.0 + 2.7) / $vmim_pitch - 1e-6) * $vmim_pitch}]
+set x_g4  [expr {max($xc4 - $reach, [col M4A 3])}]
+set x_g4  [free_x $x_g4 $y_g4 $y_g4 [expr {[dict get $dev(M4A) pitch] / 2.0}]]
+set xc4   [expr {ceil(max($xc4, $x_g4 - $reach) / $vmim_pitch - 1e-6) * $vmim_pitch}]
+require {$x_g4 < [col M4B [last M4B]] - 0.3} "the g4 riser leaves M4's gate line"
+set x [expr {max($x, $x_g4 - 0.66 - 1.53)}]
 set x [switches {SPD_G4 SFC_4P} $x $yc_pd C5 C6 [expr {$yc_pd - 2.05}] vdda]
 set pd_right [expr {$x - $gap - 0.3}]
 group_ring nsc $group_x $pd_right $yc_pd
@@ -926,14 +991,11 @@ rect nwell [expr {$stack_x - 0.6}] [expr {$yc_pc + 2.0}] [expr {$pd_right + 1.35
 # ============================================================================
 # Each end reaches its spine on a Metal5 stub, staggered so no two cross.
 
-#             name   bottom  top
-set field {
-              RPB    pb      pcas
-}
 set k 0
+set field_top 0
 foreach {name bottom upper} $field {
     lassign $rspec($name) kind w l
-    set xr [expr {1.0 + 2.0 * $k}]
+    set xr [expr {1.0 + $field_pitch * $k}]
     set y0 [expr {2.0 + 0.6 * $k}]
     set yc_r [expr {$y0 + $l / 2.0 + 0.24}]
     resistor $name $kind $w $l $xr $yc_r
@@ -943,13 +1005,13 @@ foreach {name bottom upper} $field {
         via $spine($net) $y 4
         extend spine,$net $y
     }
+    set field_top [expr {max($field_top, $y0 + $l + 0.48)}]
     incr k
 }
-set field_top [expr {2.0 + 0.6 * ($k - 1) + [lindex $rspec(RPB) 2] + 0.48}]
-tap_ring psc -0.4 0.8 [expr {1.0 + 2.0 * ($k - 1) + 1.4}] [expr {$field_top + 1.2}]
 set y_tie [expr {$field_top + 1.2}]
-hwire m3 $y_tie [expr {1.0 + 2.0 * ($k - 1) + 1.4}] $spine(vss)
-stack [expr {1.0 + 2.0 * ($k - 1) + 1.4}] $y_tie 1 3
+tap_ring psc -0.4 0.8 $field_right $y_tie
+hwire m3 $y_tie $field_right $spine(vss)
+stack $field_right $y_tie 1 3
 via $spine(vss) $y_tie 3
 extend spine,vss $y_tie
 
@@ -977,13 +1039,19 @@ hwire m3 $y_rf2 $x_rf2 [col M1 1]
 # Bottom plates and the small top plates drop to the top channel on Metal4.
 # X and Y reach their top plates on TopMetal2.
 
-# capacitor placed right of x on the Vmim grid
-proc cap_at {name x} {
-    global cspec cap_y vmim_pitch plate_c
+# Capacitor right of x on the Vmim grid, moved on until its two drops to the
+# top channel are clear of the risers there
+proc cap_at {name x bottom upper} {
+    global cspec cap_y vmim_pitch plate_c track
     lassign $cspec($name) w l
     set xc [expr {ceil(($x + ($w + 1.2) / 2.0) / $vmim_pitch) * $vmim_pitch}]
+    while {[busy $xc $cap_y $track(C6,$upper)] || [busy [expr {$xc - 3.0}] $cap_y $track(C6,$bottom)]} {
+        set xc [expr {$xc + $vmim_pitch}]
+    }
     set yc [expr {ceil(($cap_y + ($l + 1.2) / 2.0) / $vmim_pitch) * $vmim_pitch}]
     set plate_c($name) [list $xc $yc {*}[cap $name $w $l $xc $yc]]
+    plate $name $bottom -3.0
+    top_lead $name $upper
     return [expr {$xc + ($w + 1.2) / 2.0}]
 }
 
@@ -1021,20 +1089,11 @@ proc top_lead {name net} {
 # Each gate line rises on Metal5 straight into its capacitor's bottom plate,
 # collecting its switches' track on the way. Each bias resistor hangs under
 # its capacitor as two bars, heads down.
-set x_g2 [col SFC_2P 1]
-set x_g4 [col SFC_4P 1]
-set xc2 [expr {round(($x_g2 - 7.0) / $vmim_pitch) * $vmim_pitch}]
-set xc4 [expr {ceil(max($xc2 + 22.7, $x_g4 - 8.0) / $vmim_pitch) * $vmim_pitch}]
 foreach {name xc} [list CC2 $xc2 CC4 $xc4] {
     lassign $cspec($name) w l
     set yc [expr {ceil(($cap_y + ($l + 1.2) / 2.0) / $vmim_pitch) * $vmim_pitch}]
     set plate_c($name) [list $xc $yc {*}[cap $name $w $l $xc $yc]]
 }
-set x_cap [expr {$xc4 + ([lindex $cspec(CC4) 0] + 1.2) / 2.0 + 1.5}]
-foreach name {CR CS CSV} {
-    set x_cap [expr {[cap_at $name $x_cap] + 1.5}]
-}
-set right_edge [expr {max($right_edge, $x_cap)}]
 
 foreach {name net x y_gate side} [list CC2 g2 $x_g2 $y_g2 -1 CC4 g4 $x_g4 $y_g4 1] {
     lassign $plate_c($name) xc yc
@@ -1048,7 +1107,7 @@ foreach {name net x y_gate side} [list CC2 g2 $x_g2 $y_g2 -1 CC4 g4 $x_g4 $y_g4 
     set y_head [expr {$cap_y - 0.5}]
     set yc_r [expr {$y_head + $bar / 2.0 + 0.24}]
     set x_a [expr {$x + 1.5 * $side}]
-    set x_b [expr {$x + 3.5 * $side}]
+    set x_b [free_x [expr {$x + 3.5 * $side}] $y_head $track(C6,[dict get {g2 d2 g4 g4s} $net]) [expr {0.1 * $side}]]
     resistor ${name}_RA $kind $w $bar $x_a $yc_r
     resistor ${name}_RB $kind $w $bar $x_b $yc_r
     hwire m2 [res_end $kind $bar $yc_r 1] $x_a $x_b
@@ -1059,12 +1118,11 @@ foreach {name net x y_gate side} [list CC2 g2 $x_g2 $y_g2 -1 CC4 g4 $x_g4 $y_g4 
     cut $x_b $y_head 3
     drop [dict get {g2 d2 g4 g4s} $net] $x_b $y_head C6
 }
-plate CR  vss -3.0
-plate CS  vss -3.0
-plate CSV vss -3.0
-top_lead CR  xr
-top_lead CS  sen
-top_lead CSV g4s
+set x_cap [expr {$xc4 + ($w4 + 1.2) / 2.0 + 1.5}]
+foreach {name bottom upper} {CR vss xr CS vss sen CSV vss g4s} {
+    set x_cap [expr {[cap_at $name $x_cap $bottom $upper] + 1.5}]
+}
+set right_edge [expr {max($right_edge, $x_cap)}]
 
 # ----------------------------------------------------------------------------
 # CC5 and RB5 under the follower row
@@ -1072,8 +1130,9 @@ top_lead CSV g4s
 # The top plate takes Y on TopMetal2 from an M1 drain link. The bottom plate
 # and RB5 rise from below into the g5 track, which nothing else crosses
 # there, and RB5's b5 head joins M5R's own b5 hook.
+set y_head -1.0
 set x_rb2 [col M5R 1]
-set x_rb1 [expr {$x_rb2 - 2.0}]
+set x_rb1 [free_x [expr {$x_rb2 - 2.0}] $y_head $track(C0,g5) -0.1]
 lassign $cspec(CC5) w l
 set x5 [expr {floor(($x_rb1 - 1.3 - ($w + 1.2) / 2.0) / $vmim_pitch) * $vmim_pitch}]
 set y5 [expr {floor((-0.5 - ($l + 1.2) / 2.0) / $vmim_pitch) * $vmim_pitch}]
@@ -1093,18 +1152,22 @@ rect m5 [expr {$xt - 0.3}] [expr {$edge - 0.3}] [expr {$xt + 0.3}] [expr {$edge 
 via $xt [expr {$edge + 0.8}] 4
 drop g5 $xt [expr {$edge + 0.8}] C0
 
-set x_y5 [col M1 [last M1]]
+# Y drops from the M1 drain link nearest the plate, and moves along onto the
+# plate if that link lies beyond its cuts
+set x_y5 [lindex $y_links 0]
 foreach k $y_links {
     if {abs($k - $x5) < abs($x_y5 - $x5)} { set x_y5 $k }
 }
+set y_plate [expr {$y5 + $hy5 - 1.0}]
+set x_plate [expr {max($x5 - $hx5 + 1.0, min($x5 + $hx5 - 1.0, $x_y5))}]
 landing $x_y5 [drain_y M1]
-vwire m7 $x_y5 [drain_y M1] [expr {$y5 + $hy5 - 1.0}] 2.0
-via6 $x_y5 [expr {$y5 + $hy5 - 1.0}]
+vwire m7 $x_y5 [drain_y M1] $y_plate 2.0
+hwire m7 $y_plate $x_y5 $x_plate 2.0
+via6 $x_plate $y_plate
 
 # RB5 as two bars in series, heads up
 lassign $rspec(RB5) kind w l
 set bar [expr {$l / 2.0}]
-set y_head -1.0
 set yc_rb [expr {$y_head - $bar / 2.0 - 0.24}]
 resistor RB5A $kind $w $bar $x_rb1 $yc_rb
 resistor RB5B $kind $w $bar $x_rb2 $yc_rb
@@ -1115,21 +1178,26 @@ foreach {net xr} [list g5 $x_rb1 b5 $x_rb2] {
     cut $xr $y_head 3
 }
 
-# X: CC2 and CC4 top plates joined on TopMetal2, down to the gate line
+# X: CC2 and CC4 top plates joined on TopMetal2 at the lower of their
+# centres, which lies on both plates because both stand on the cap row's line
 lassign $plate_c(CC2) x2 y2
 lassign $plate_c(CC4) x4 y4
+set y2 [expr {min($y2, $y4)}]
 via6 $x2 $y2
 via6 $x4 $y2
-# X rises on TopMetal2 from a point of M1's gate line clear of the Y links
-# and of the Y landing
-set x_lx [col M1 0]
-foreach k $y_links {
-    set xk [expr {$k + 1.02}]
-    if {$xk < $x_y5 - 3.7 && abs($xk - $x2) < abs($x_lx - $x2)} { set x_lx $xk }
+# X rises on TopMetal2 from a point of M1's gate line between two Y links,
+# 2 um of TopMetal2 clear of the Y landing
+set x_lx {}
+foreach xk [concat [col M1 0] [lmap k $y_links {expr {$k + 1.02}}]] {
+    if {abs($xk - $x_y5) >= 4.1 && ![busy $xk $y_x $y_x]
+        && ($x_lx eq {} || abs($xk - $x2) < abs($x_lx - $x2))} {
+        set x_lx $xk
+    }
 }
+require {$x_lx ne {}} "no place for the X landing on M1's gate line"
 landing $x_lx $y_x
 vwire m7 $x_lx $y_x $y2 2.0
-hwire m7 $y2 [expr {min($x_lx, $x2)}] $x4 2.0
+hwire m7 $y2 [expr {min($x_lx, $x2)}] [expr {max($x_lx, $x4)}] 2.0
 
 # ----------------------------------------------------------------------------
 # SPD_Y and RR on one Y riser under M1
@@ -1153,11 +1221,13 @@ via $x_xr $y_head 2 0.4
 drop xr $x_xr $y_head C0
 cut $x_xr $y_head 3
 
-# RS stands right of the load array, rfout at its foot and sen at its head
+# RS stands right of the load array and of every row it passes, rfout at its
+# foot and sen at its head
 lassign $rspec(RS) kind w l
-set x_rs [expr {$rl_right + 4.0}]
 set y_rs $track(C1,rfout)
 set yc_rs [expr {$y_rs + $l / 2.0 + 0.24}]
+set x_rs [expr {max($rl_right, $sl_right, $nd_right, $well_right - 1.5) + 4.0}]
+set x_rs [free_x $x_rs [res_end $kind $l $yc_rs 1] $track(C6,sen) 0.1]
 resistor RS $kind $w $l $x_rs $yc_rs
 via $x_rs $y_rs 2 0.4
 extend C1,rfout $x_rs

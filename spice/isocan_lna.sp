@@ -54,7 +54,9 @@ XRPB  pcas  pb    vss   rppd w=0.5u l=38u b=0                                   
 XMSLA oa    oa    foot  vss   sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 XMSLB g4s   oa    foot  vss   sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 XMSF  foot  en    vss   vss   sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u    ; footer, opens the load in power-down
-XCSV  g4s   vss   cap_cmim w=50u l=50u                                                            ; 3.6 pF, dominant pole for the wider M4
+XCSV1 g4s   vss   cap_cmim w=29u l=29u                                                            ; three plates, 3.7 pF, dominant pole for the wider M4
+XCSV2 g4s   vss   cap_cmim w=29u l=29u                                                            ; the kit's MIM stops at 30 um a side
+XCSV3 g4s   vss   cap_cmim w=29u l=29u
 
 * ----------------------------------------------------------------------------
 * Follower and load

@@ -246,3 +246,42 @@ The flow's final metrics (6_report.json) give only the worst slack over the slow
 Cause: the flow's multi-corner set-up reports through scenes, not corners.
 
 Fix: a hook after the final report (flow/corners.tcl) writes one timing report for each scene with `report_checks -scenes`. The bench reads both, and also bounds them by the flow's own worst slack, so a path that the reader misses cannot make a row pass (slow 18.79 ns setup and 0.357 ns hold, fast 19.41 ns and 0.113 ns, `signoff sim signoff/isocan.toml flow`).
+
+## 29. Noise cancellation at about half strength
+
+The input devices' noise was cancelled only in part: the residual at OUT, over what the follower path alone would pass, was -4.8, -7.0 and -10.4 dB at 3.1, 4.5 and 5.8 GHz at tt, and -5.1 dB at 4.5 GHz at ss_hot (ac bench, schematic, figures cancel_3g1_db to cancel_5g8_db).
+
+Cause: cancellation needs (gm3 + gm4)/gm5 = |1 + Rf/Zs(X)|. Splitting OUT into its two paths on the schematic gave a needed ratio of 8.3 at -26 degrees at 4.5 GHz at tt (9.1 at ss_hot), against 4.97 at -11 degrees in the circuit. Rf had been raised to 790 ohm after the ratio was set, and the ratio was not derived again.
+
+Each lever was first worked on paper. At exact cancellation v(OUT)/v(X) is gm5 (|A1| + 1 + Rf/Zs)/Y_OUT. Halving gm5 at 790 ohm leaves the numerator at about 0.8 of its value at 5.8 GHz, where |A1| is 5.2, while Y_OUT is held by the output capacitance (418 fF with the mixer), so about 1 dB of band gain is lost. A lower Rf lowers the ratio needed but cuts |A1| by the same factor. A larger aux pair raises the numerator, but only with current the power row does not have, and it adds C_X. The runs below are `signoff sim` of the ac, op and sp benches on edited copies of the schematic, with --schematic, at tt, ss_hot and ff_hot unless said.
+- M5 at 16 fingers alone: -10.2 dB at tt, but the aux balance row failed (0.4), because RL no longer matched I5.
+- M5 at 11 fingers, RL of three units: -12.9 dB at tt, -9.7 dB at ss_hot, band gain 11.52 dB at tt and 10.79 dB at ss_hot (-0.5 dB).
+- Rf of 98 um (700 ohm), with the M5 of the line above: -15.9 dB at tt, -9.8 dB at ss_hot, gain 10.9 dB at ss_hot.
+- M3 at 44 and M4 at 68 fingers with M5 at 13: -16.9 and -10.5 dB, but S11 -6.38 dB at ff_hot.
+- M1 at 18 fingers, which raises V(X) and the current density of M3, M3 at 34, M4 at 68, M4c at 70, M5 at 11 of the old density: -17.7 dB at tt and -11.0 dB at ss_hot with the band gain held at 11.3 dB at ss_hot.
+
+The last point failed the aux balance row over mismatch (0.2235 in sample 20, finding 31). The point taken keeps M5 at 22 fingers at half its old current density (M5r of four fingers, I5 = 6 I5r), with M1 18, M3 34, M4 68, M4c 70 and M4r 14 fingers, RL of four units and RLr of 1.5 units. It gives -13.1 dB at tt and -8.2 dB at ss_hot on the schematic. The cancel row is held at every corner, and at ss_hot it stays on the pending list with its figure. There the ratio needed rises to 10.3 (Rf is at its wcs value) while the ratio built falls to 7.1, a spread of 30% across the corners that no single gm5 can cover.
+
+## 30. NF at 4.5 GHz rose with the cancellation
+
+With the input devices' noise cancelled to -13 dB at tt, the NF at 4.5 GHz rose from 2.26 dB to 2.40 dB (noise bench, schematic, tt), where a fall had been expected.
+
+Cause: after cancellation the aux pair's own noise dominates. Referred to X it is 4kT gamma (gm3 + gm4) over |gm5 A1 + gm3 + gm4|^2, and the smaller gm5 lowers that denominator more than the cancellation removes. The model bench splits the noise the same way and agrees within 0.04 dB at every corner (model_nf_db against nf_4g5_db, schematic).
+
+Fix: none within the power row. The NF rows keep their margin (2.97 dB at ss_hot against 3.5 dB for nf_4g5 at tt, 5 dB for nf).
+
+## 31. Aux balance over mismatch with a smaller follower current
+
+With M5 at 11 fingers on a replica of two (I5 = 0.49 mA), the aux balance row failed over mismatch: 0.2235 in sample 20 of 20 at tt, three samples over 0.2 (`signoff sim signoff/isocan.toml ac --schematic --corner tt --samples 20`).
+
+Cause: the imbalance is measured against I5, and the follower's replica of two fingers (0.52 um^2 of gate) sets I5 with a threshold mismatch of several percent of the current, which is a larger share when I5 is halved at a higher gm/I.
+
+Fix: M5r of four fingers and M5 of 22 fingers at half the old density, so that I5 = 6 I5r. The worst sample fell to 0.144 (same run). M5 of 16 fingers on a replica of three gave 0.2165 and of 18 gave 0.166, at higher cancellation residuals at ss_hot.
+
+## 32. Servo overshoot with the wider M4
+
+With M4 at 68 fingers the balance servo overshot by 0.295 at tt and 0.411 at ff_cold (servo bench, schematic), against the servo_overshoot row of 0.25.
+
+Cause: M4's gm sets the loop gain, so the wider device moved the crossover up towards the sense filter's pole (20 kohm with 0.15 pF, 53 MHz).
+
+Fix: the dominant-pole capacitor CSV grew from 1.3 pF to 3.7 pF, three plates of 29 um because the kit's MIM generator stops at 30 um a side, and the sense filter fell to 74 fF (110 MHz). The overshoot is at most 0.18 (ff_cold) and the settling at most 88 ns at five corners (servo bench, schematic).
