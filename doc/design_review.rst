@@ -196,3 +196,68 @@ The revised plan (uncascoded M3, a balance servo on M4's gate, the beta multipli
      - Every row must run on the extracted netlists.
      - Both blocks carry layout keys with parasitics = "c", and every bench runs on them.
      - The sign-off run.
+
+4. Review of the drawn macro
+============================
+
+The macro as drawn (LNA core and bias extracted, SIGNOFF PASS on all three configurations) was read as a design review by two reviewers working apart, one on the circuit and layout (U1 to U6) and one on what the benches, faults and documents show (W1 to W4). U4 and U5 concern the parts of the macro that are not drawn yet (straps, decoupling, supply network, Lout), which are the next step and stand on the pending list. Figures marked schematic come from `signoff sim` runs with --schematic, the others from the sign-off run named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - U1
+     - Noise cancellation at about half strength: a ratio (gm3 + gm4)/gm5 of 4.95 against about 8 to 9 needed, leaving 0.58 of the input devices' noise at OUT at 3.1 GHz and 0.30 at 5.8 GHz.
+     - blocks the technique
+     - The ratio was derived again for Rf = 790 ohm and the drawn C_X, and set by a follower at half its current density (M5r of four fingers, I5 = 6 I5r) with a narrower M1, which raises V(X) and so gm3, and a wider M4 (design failures, finding 29). The NF rose instead of falling, because the aux pair's own noise dominates once the input devices cancel (finding 30).
+     - ac bench figures cancel_3g1_db, cancel_4g5_db and cancel_5g8_db, own row cancel at every corner. The row is unmet at ss_hot and stands on the pending list with its attempts.
+   * - U2
+     - The model's linearity is not the transistors': IIP3 and IIP2 of the model 10 to 17 dB over a transistor two-tone run.
+     - blocks the linearity figures
+     - A transistor two-tone bench (twotone) on the extracted netlist through the bench's source network into the mixer load, with 3:1 and 2:1 slope checks. The model gained sweeps of each path in its control and its output node together, charge terms, the coupling capacitors' division read from block runs, and gamma from a block run. The model bench runs its own two-tone at each corner's nominal sample and prints its errors. IIP3 of the transistors misses 0 dBm at every corner (finding 35).
+     - Rows twotone_iip3, model_iip3_error and model_iip2_error at every corner. twotone_iip3 stands on the pending list.
+   * - U3
+     - The aux PMOS stack has no window at the fast corners: M4c at -53 mV over vdss at ff_hot.
+     - risks linearity
+     - V(OUT) set lower by a replica resistor of 1.5 units (0.35 to 0.41 V over the corners), which brings every RF device 50 mV above vdss at four corners. At ff_hot the window between M3's and M4c's needs is 90 mV, under the 100 mV that two 50 mV margins take, and M4c keeps 31 mV (finding 34).
+     - `make op` (doc/op.md). M4c at ff_hot stands on the pending list.
+   * - U4
+     - Supply straps beyond the kit's current density, and no IR drop in any bench.
+     - blocks the drawn macro
+     - Not built yet: the straps and the script that counts their violations belong to the drawing of the whole macro.
+     - Pending list (strap_em).
+   * - U5
+     - No decoupling, ideal rails and an undrawn output inductor.
+     - blocks the drawn macro
+     - Not built yet: the decoupling, the supply network in the benches and Lout drawn with its pi model belong to the drawing of the whole macro.
+     - Pending list (decoupling, supply_network, lout_drawn).
+   * - U6
+     - A gain margin of 0.08 dB at ss_hot, and no wire loads on the levels above the drawn blocks.
+     - risks the gain row
+     - The nets between the blocks carry the kit's cparasitic, sized from the planned floorplan (spice/isocan_analog.sp, spice/isocan.sp). gain_mismatch runs at ss_hot. After the resizing and redrawing, Lout of 8 nH (Q = 10) lifts the band edge enough to keep 0.5 dB over the gain row at ss_hot (finding 36).
+     - Rows gain_margin and gain_mismatch at ss_hot.
+   * - W1
+     - The planted model fault moves no figure of the model.
+     - weakens a gate
+     - A new fault types the model's pad capacitance ten times too large. It moves the model's own gain at 4.5 GHz from 14.40 to 10.90 dB at tt on the schematic and is declared against the model row. The old wiring fault is now declared against the gain row, which it fails.
+     - Faults model_pad (spec:model_gain) and bias_crossed (spec:gain).
+   * - W2
+     - A fault's header claims what the circuit does not do.
+     - misleads
+     - Every fault header says what the slip does, as measured under it on the schematic at tt.
+     - tests/faults/, read against the runs named in each header.
+   * - W3
+     - Checks that can pass without having run in full.
+     - weakens gates
+     - The crossings script fails unless every bench gave figures at every crossing, the flow bench fails unless the final constraints hold the 5% early and late derates, `make signoff` runs every configuration and fails at the end if any failed, a row holds the servo's recovered step, and the ac bench reads Lout's series resistance from its instance.
+     - tests/test_crossings.py and tests/test_flow_reports.py with partial inputs, row servo_step.
+   * - W4
+     - Documents behind the code, and scipy named but not used.
+     - misleads
+     - The README's and datasheet's tables are written by doc/datasheet_tables.py from the run they name, the pins' DC levels name `make op`, gamma comes from a block run (1.2 to 1.4), and the model fits its polynomials and time constants with scipy.
+     - README, datasheet and signoff/pending against the run named in each.

@@ -14,7 +14,7 @@ import klayout.db as db
 import klayout.lay as lay
 
 GENERATOR = "doc/plot_layout.py"
-WIDTH_PX = 800
+WIDTH_PX = 700
 MAX_BYTES = 200_000
 
 

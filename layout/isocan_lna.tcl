@@ -16,11 +16,11 @@ load isocan_lna
 
 #      name       type   w      l      fingers
 set mos_table {
-       M1         nmos   2      0.13   24
-       M3         nmos   2      0.13   38
+       M1         nmos   2      0.13   18
+       M3         nmos   2      0.13   34
        M3R        nmos   2      0.13   8
        M5         nmos   2      0.13   22
-       M5R        nmos   2      0.13   2
+       M5R        nmos   2      0.13   4
        MSLA       nmos   2      2      2
        MSLB       nmos   2      2      2
        MSF        nmos   2      0.13   2
@@ -36,9 +36,9 @@ set mos_table {
        SFC_5N     nmos   1      0.13   1
        M2         pmos   2      0.13   34
        MD2        pmos   2      0.13   1
-       M4         pmos   2      0.13   44
-       M4R        pmos   2      0.13   8
-       M4C        pmos   2      0.13   62
+       M4         pmos   2      0.13   68
+       M4R        pmos   2      0.13   14
+       M4C        pmos   2      0.13   70
        MSA        pmos   2      1      8
        MSB        pmos   2      1      8
        MST        pmos   2      2      2
@@ -71,17 +71,20 @@ set res_table {
        RLA        rppd   1      0.5    1
        RLB        rhigh  1      1.6    1
 }
-set rl_units  6
-set rlr_units 2
+set rl_units     4
+set rlr_series   1
+set rlr_parallel 2
 
-#      name       w      l
+# A capacitor of several plates is drawn as that many equal plates, numbered
+# from 1 as in the schematic.
+#      name       w      l      plates
 set cap_table {
-       CC2        18     18
-       CC4        22     22
-       CR         10     10
-       CS         10     10
-       CSV        30     30
-       CC5        22     22
+       CC2        18     18     1
+       CC4        22     22     1
+       CR         10     10     1
+       CS         7      7      1
+       CSV        29     29     3
+       CC5        22     22     1
 }
 
 foreach {name type width length fingers} $mos_table {
@@ -90,8 +93,16 @@ foreach {name type width length fingers} $mos_table {
 foreach {name kind width length units} $res_table {
     set rspec($name) [list $kind $width $length $units]
 }
-foreach {name width length} $cap_table {
+foreach {name width length plates} $cap_table {
     set cspec($name) [list $width $length]
+    set cells($name) $name
+    if {$plates > 1} {
+        set cells($name) {}
+        for {set k 1} {$k <= $plates} {incr k} {
+            set cspec($name$k) $cspec($name)
+            lappend cells($name) $name$k
+        }
+    }
 }
 
 # ============================================================================
@@ -522,7 +533,8 @@ proc draw_tracks {} {
 # cascode (Pa), input and aux PMOS (Pb), servo PMOS (Pc) and the PMOS
 # switches (Pd). CC5, RB5 and RR hang under the follower row, RPB stands left
 # of the bus, Rf between the bus and M1, and the other capacitors form a row
-# on top with RB2 and RB4 under them. Y, X and the four gate nets keep off
+# on top with RB2 and RB4 under them. The CSV plates past the first one hang
+# in a column under it, right of RS. Y, X and the four gate nets keep off
 # the bus.
 
 # bias resistors in a field left of the bus, with the nets of their ends
@@ -678,16 +690,21 @@ gate_pad M5R [col M5R 1] -1
 vwire m3 [col M5R 1] [gate_y M5R -1] [drain_y M5R]
 
 # ----------------------------------------------------------------------------
-# RL and its replica: replica units at both ends of the array
+# RL and its replica
 # ----------------------------------------------------------------------------
+# Every unit is the same rppd and rhigh pair, rppd on the left. The replica's
+# series units stand left of RL, its parallel units right of it.
 lassign $rspec(RLA) kind_a w_a l_a
 lassign $rspec(RLB) kind_b w_b l_b
+require {$rl_units >= 1 && $rlr_series >= 1 && $rlr_parallel >= 1} "RL and its replica need a unit each"
 set rl_x0 [expr {$m5_right + 2.25}]
-set units [expr {$rl_units + $rlr_units}]
+set rl_first $rlr_series
+set rl_final [expr {$rlr_series + $rl_units - 1}]
+set units    [expr {$rlr_series + $rl_units + $rlr_parallel}]
 for {set k 0} {$k < $units} {incr k} {
     set xa [expr {$rl_x0 + 3.4 * $k}]
     set xb [expr {$xa + 1.7}]
-    if {$k == 0 || $k == $units - 1} { set tag RLR } else { set tag RL }
+    if {$k < $rl_first || $k > $rl_final} { set tag RLR } else { set tag RL }
     resistor ${tag}A$k $kind_a $w_a $l_a $xa $yc_n2
     resistor ${tag}B$k $kind_b $w_b $l_b $xb $yc_n2
     set ya_top [res_end $kind_a $l_a $yc_n2 1]
@@ -700,35 +717,49 @@ for {set k 0} {$k < $units} {incr k} {
 set rl_right [expr {$rl_x0 + 3.4 * ($units - 1) + 1.7}]
 group_ring psc [expr {$rl_x0 - 0.75}] [expr {$rl_right + 0.75}] $yc_n2
 
-# RL units: rfout along the rppd ends, lout along the rhigh ends
-set y_rfout [lindex $unit_a(1) 1]
-set y_lout  [lindex $unit_b(1) 1]
-hwire m3 $y_rfout [lindex $unit_a(1) 0] [lindex $unit_a([expr {$units - 2}]) 0]
-hwire m3 $y_lout  [lindex $unit_b(1) 0] [lindex $unit_b([expr {$units - 2}]) 0]
-for {set k 1} {$k < $units - 1} {incr k} {
+# RL: rfout along the rppd ends, lout along the rhigh ends
+set y_rfout [lindex $unit_a($rl_first) 1]
+set y_lout  [lindex $unit_b($rl_first) 1]
+hwire m3 $y_rfout [lindex $unit_a($rl_first) 0] [lindex $unit_a($rl_final) 0]
+hwire m3 $y_lout  [lindex $unit_b($rl_first) 0] [lindex $unit_b($rl_final) 0]
+for {set k $rl_first} {$k <= $rl_final} {incr k} {
     cut {*}$unit_a($k) 2
     cut {*}$unit_b($k) 2
 }
-foreach k [list 2 [expr {$units - 3}]] {
+foreach k [list [expr {$rl_first + min(1, $rl_units - 1)}] [expr {$rl_first + max(0, $rl_units - 2)}]] {
     set xh [expr {[lindex $unit_a($k) 0] + 0.85}]
     hook rfout $xh $y_rfout C1
     hook lout $xh $y_lout C0
 }
 
-# replica: outr, rlr2 across the array, vss
+# replica series chain from outr, joined under the units on Metal2
+set y_rlr [expr {$yc_n2 - 1.6}]
 lassign $unit_a(0) xa ya
 via $xa $ya 2 0.4
 hook outr $xa $ya C1
-set last_unit [expr {$units - 1}]
-lassign $unit_b(0) xb yb
-lassign $unit_a($last_unit) xc yc_c
-set y_rlr [expr {$yc_n2 - 1.6}]
+for {set k 1} {$k < $rlr_series} {incr k} {
+    lassign $unit_b([expr {$k - 1}]) xb yb
+    lassign $unit_a($k) xa ya
+    vwire m2 $xb $yb $y_rlr
+    hwire m2 $y_rlr $xb $xa
+    vwire m2 $xa $y_rlr $ya
+}
+
+# rlr2 across the array on Metal3 to the parallel units, whose rhigh ends
+# join on Metal3 and tie to the ring
+lassign $unit_b([expr {$rlr_series - 1}]) xb yb
 vwire m2 $xb $yb $y_rlr
-vwire m2 $xc $yc_c $y_rlr
 via $xb $y_rlr 2
-via $xc $y_rlr 2
+for {set k [expr {$rl_final + 1}]} {$k < $units} {incr k} {
+    lassign $unit_a($k) xc yc_c
+    vwire m2 $xc $yc_c $y_rlr
+    via $xc $y_rlr 2
+    cut {*}$unit_b($k) 2
+}
 hwire m3 $y_rlr $xb $xc
-lassign $unit_b($last_unit) xd yd
+set y_vss [lindex $unit_b($rl_final) 1]
+hwire m3 $y_vss [lindex $unit_b([expr {$rl_final + 1}]) 0] [lindex $unit_b([expr {$units - 1}]) 0]
+lassign $unit_b([expr {$units - 1}]) xd yd
 via $xd $yd 2 0.4
 tie $xd $yd [expr {$yc_n2 - 2.05}]
 set right_edge [expr {$rl_right + 2.0}]
@@ -951,6 +982,10 @@ set right_edge [expr {max($right_edge, $pc_right + 2.0)}]
 set small_p {SPD_D2 SPD_B4 SPD_G4S SPD_PB SPD_PBF INVEN_P INVFC_P SFC_SP SPD_G2 SFC_2P}
 set x [switches $small_p $group_x $yc_pd C5 C6 [expr {$yc_pd - 2.05}] vdda]
 
+foreach name {CC2 CC4 CC5} {
+    require {[llength $cells($name)] == 1} "$name is drawn as one plate"
+}
+
 # CC2 takes the g2 riser 2 um inside its right edge. CC4 stands right of it
 # and takes the g4 riser at most 3 um inside its right edge and as far
 # inside its left, so the g4 switches move right when the capacitors grow.
@@ -1119,7 +1154,7 @@ foreach {name net x y_gate side} [list CC2 g2 $x_g2 $y_g2 -1 CC4 g4 $x_g4 $y_g4 
     drop [dict get {g2 d2 g4 g4s} $net] $x_b $y_head C6
 }
 set x_cap [expr {$xc4 + ($w4 + 1.2) / 2.0 + 1.5}]
-foreach {name bottom upper} {CR vss xr CS vss sen CSV vss g4s} {
+foreach {name bottom upper} {CR vss xr CS vss sen} {
     set x_cap [expr {[cap_at $name $x_cap $bottom $upper] + 1.5}]
 }
 set right_edge [expr {max($right_edge, $x_cap)}]
@@ -1234,6 +1269,35 @@ extend C1,rfout $x_rs
 set y_sen [res_end $kind $l $yc_rs 1]
 stack $x_rs $y_sen 2 3
 hook sen $x_rs $y_sen C6
+
+# ----------------------------------------------------------------------------
+# CSV as a column of plates right of RS
+# ----------------------------------------------------------------------------
+# The first plate stands in the capacitor row, 2 um or more right of RS, and
+# takes the drops to the top channel. The plates under it join it on
+# TopMetal2 (g4s) and on Metal5 (vss).
+lassign $cspec(CSV) w l
+set plates $cells(CSV)
+require {[llength $plates] == 1 || $w >= 16} "CSV plates under 16 um leave no room for their Metal5 link"
+set first [lindex $plates 0]
+cap_at $first [expr {max($x_cap, $x_rs + 2.0)}] vss g4s
+lassign $plate_c($first) xc yc hx hy
+set half [expr {($l + 1.2) / 2.0}]
+set y_lead [expr {$cap_y - 1.8}]
+set edge [expr {$yc - $half}]
+set limit [expr {$y_lead - 0.41 - 1.0}]
+foreach cell [lrange $plates 1 end] {
+    set yc [expr {floor(($limit - $half) / $vmim_pitch) * $vmim_pitch}]
+    set plate_c($cell) [list $xc $yc {*}[cap $cell $w $l $xc $yc]]
+    rect m5 [expr {$xc + 5.0}] [expr {$yc + $half}] [expr {$xc + 7.0}] $edge
+    set y_via [expr {$yc + $hy - 1.0}]
+    via6 $xc $y_via
+    set edge [expr {$yc - $half}]
+    set limit [expr {$edge - 1.0}]
+}
+if {[llength $plates] > 1} {
+    vwire m7 $xc $y_via $y_lead 2.0
+}
 
 # ============================================================================
 # Tracks, spines and ports

@@ -224,7 +224,7 @@ The first candidates for the planted model fault were mis-sized devices typed in
 
 Cause: the layout script of isocan_lna places its routing channels and capacitor risers from the table's present sizes, and only the finger counts near the drawn ones keep every track on its device. M3 at 28 fingers extracted cleanly, but moved the band gain at ss_hot by only 0.06 dB (10.02 dB) and failed no row.
 
-Fix: the planted fault is a wiring slip at the level that joins the two blocks (tests/faults/bias_crossed.patch), which leaves both layouts as drawn. The script's dependence on the drawn sizes stands; a change of any device size must be followed by a DRC, LVS and extraction run of the block.
+Fix: the planted fault is a wiring slip at the level that joins the two blocks (tests/faults/bias_crossed.patch), which leaves both layouts as drawn. The script's dependence on the drawn sizes was removed later (finding 33).
 
 ## 27. IIP2 under the stretch target
 
@@ -285,3 +285,57 @@ With M4 at 68 fingers the balance servo overshot by 0.295 at tt and 0.411 at ff_
 Cause: M4's gm sets the loop gain, so the wider device moved the crossover up towards the sense filter's pole (20 kohm with 0.15 pF, 53 MHz).
 
 Fix: the dominant-pole capacitor CSV grew from 1.3 pF to 3.7 pF, three plates of 29 um because the kit's MIM generator stops at 30 um a side, and the sense filter fell to 74 fF (110 MHz). The overshoot is at most 0.18 (ff_cold) and the settling at most 88 ns at five corners (servo bench, schematic).
+
+## 33. Layout placements tied to the drawn sizes
+
+The LNA layout script had a device table, but its bus, the servo's sense resistor, M4c's gate ties, the risers of CC2, CC4 and the smaller capacitors, and the X and Y landings were placed at coordinates that only fitted the drawn sizes. Two of three trial tables (M5 11, M3 46, RL 4 and M4 60, M4c 80, M1 28, M2 40) built without a message but gave 25 and 22 Magic DRC errors and failed LVS, and an M4c of 80 fingers put a gate tie on the footer's en riser.
+
+Cause: finding 26. Each channel and riser had been placed once by hand against the present rows.
+
+Fix: every placement follows its table. The bus follows the resistor field, the sense resistor stands right of every row it crosses, the capacitor columns and their Metal4 drops step along until clear of the risers already drawn, X and Y keep the TopMetal2 spacing, and M2's far half gets its own Metal5 bridge to Y when it reaches past M1. The build stops with a message, and writes no GDS, when a capacitor is over the kit's 30 um side or a riser leaves its gate line. The script was run at the drawn sizes, the three trial tables, 24 random tables across the resizing ranges and four extreme tables: each gave zero Magic and KLayout DRC errors, an LVS match against a schematic of the same sizes, and zero LU.b and wide-metal counts (`signoff run` of a copy of signoff/isocan_lna.toml with --only drc,lvs, and the rules bench). At the drawn sizes the extracted band gain at ss_hot did not move (10.025 dB before and after, ac bench on copies of the configuration that use the committed schematic).
+
+## 34. M4c's window at ff_hot
+
+With V(OUT) set by a replica of 1.5 units, every RF device keeps 50 mV above vdss at four corners, but M4c keeps 31 mV at ff_hot, where M3 keeps 59 mV and M4 117 mV (`make op`, schematic).
+
+Cause: to first order M4c's margin is its threshold less V(OUT), and M3's is V(OUT) less its own vdss, which the narrower M1 raised with V(X). At ff_hot the two leave 90 mV between them, under the 100 mV that two margins of 50 mV take. M4's margin is the supply less V_SG4c, so anything that lifts V(a4) for M4c at ff_hot takes it from M4 at ss_hot, where the supply is 1.14 V.
+
+Attempts, `signoff sim` of the ac, op and sp benches on edited copies of the schematic (--schematic), each after the replica change:
+- M4c of 60 fingers with M4 of 74: M4c 33 mV at ff_hot.
+- M4c at L = 0.16 um: M4c 50 mV at ff_hot, M4 25 mV at ss_hot.
+- M4c at L = 0.16 um with M4 of 76 fingers: M4c 50 mV at ff_hot, M4 36 mV at ss_hot, S11 -7.40 dB at ff_hot.
+- M4c of 64 fingers at L = 0.18 um with M4 of 76: M4c 61 mV at ff_hot, M4 4 mV at ss_hot.
+- M1 back at 24 fingers lowers M3's vdss at ff_hot by about 29 mV, which would close the window, but costs 0.6 dB of band gain at tt (11.4 against 12.0 dB) that the gain row cannot give.
+
+The drawn sizes keep M4c at L = 0.13 um, and M4c at ff_hot stays on the pending list with its figure.
+
+## 35. IIP3 of the transistors under 0 dBm
+
+The two-tone bench gives IIP3 of -1.0 dBm at tt and -0.27 to -2.12 dBm over the corners on the extracted core as drawn before the resizing, and -4.44 dBm at tt on the schematic of the resized core (twotone bench; tones at 4.4 and 4.5 GHz, weaker product), against the goal of 0 dBm.
+
+Cause: the aux pair and the input stage take the whole swing of X, and the follower's gain puts V(OUT) where the uncascoded M3 has little vds to spare. The lower V(OUT) that M4c needs (finding 34) costs M3 more of it. On the schematic before the resizing, the replica change alone moved IIP3 from -2.77 to -3.22 dBm and IIP2 from 5.95 to 16.7 dBm.
+
+Attempts, twotone and ac benches at tt on edited copies of the resized schematic (--schematic):
+- M1 at 24 fingers: -3.74 dBm, band gain 11.4 dB.
+- M1 at 20 and M3 at 36 fingers: -4.09 dBm.
+- M3 at 30 fingers: -4.60 dBm.
+- M5 at 11 fingers on a replica of two: -4.63 dBm.
+- M4 at 56, M4c at 62, M4r at 12 fingers: -4.40 dBm.
+- CC4 of 30 um: -4.51 dBm.
+
+None comes near 0 dBm, which the architecture expects only with a derivative-superposition stage. The row stays on the pending list with the sign-off run's figure.
+
+## 36. Gain margin at ss_hot
+
+The band gain at ss_hot must keep 0.5 dB over its row. On the schematic the resized core gives 11.3 dB there with the wire loads (ac bench, schematic), and the redrawn core 10.43 dB extracted with the 3 nH Lout (`signoff sim signoff/isocan.toml ac --corner ss_hot`), 0.07 dB short.
+
+Cause: the band minimum is at 5.8 GHz, where the output node's capacitance (the mixer's 200 fF with the aux drains and the follower's source, 418 fF in all on the schematic) against about 14 mS sets a pole near 5.3 GHz, and the input match, built for R_in near 100 ohm, falls by 1.4 dB across the band.
+
+Attempts, `signoff sim` of the ac and sp benches on edited copies of the schematic at tt and ss_hot (--schematic):
+- M1 at 16 fingers with M3 at 30: 11.7 dB at ss_hot without the replica change, but M2 falls to 51 mV over vdss and the cancellation residual at ss_hot to -4.3 dB.
+- M4c of 48 fingers: 11.2 dB at ss_hot, with M4 at 22 mV over vdss.
+- Rf of 125 um (890 ohm): 11.3 dB at ss_hot.
+- M3 at 44 and M4 at 68 fingers: 10.9 dB at ss_hot, with S11 of -6.4 dB at ff_hot.
+- Lout of 6, 9, 12 and 15 nH in place of 3 nH: 11.4, 11.5, 11.6 and 11.7 dB at ss_hot. RL of about 790 ohm sets the output branch, so Lout peaks the band edge only a little, but it costs nothing else.
+
+Fix: Lout of 8 nH at Q = 10 with 40 fF of winding capacitance, taken high for a spiral of that size. Extracted, the band gain at ss_hot is 10.70 dB, with S11, mu and mu' unchanged to within 0.01 (`signoff sim signoff/isocan.toml ac sp` at five corners). The drawn spiral must keep that Q and its self-resonance above about 9 GHz, which the drawing of the whole macro checks.
