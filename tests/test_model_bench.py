@@ -122,7 +122,7 @@ def test_netlist_origin(tmp_path, monkeypatch):
 
 def test_inductor_model_values():
     inductor = bench.read_inductor()
-    assert (inductor.inductance, inductor.resistance, inductor.capacitance) == pytest.approx((3e-9, 8.5, 20e-15))
+    assert (inductor.inductance, inductor.resistance, inductor.capacitance) == pytest.approx((8e-9, 22.6, 40e-15))
 
 
 # ============================================================================
