@@ -92,11 +92,13 @@ The run is `signoff run signoff/isocan.toml` at commit 2c42987, started by `make
 
 `make signoff` at commit 2c42987 ran the three configurations (isocan SIGNOFF OPEN as above, isocan_bias and isocan_lna each SIGNOFF PASS) in 31 min 37 s of wall time and 190 min of CPU time on 8 cores, over the 30 minutes that CI aims at. The isocan configuration alone took 23.6 min for its rows and 7.1 min for its faults. Of that, one run of the twotone bench at tt takes 124 s of CPU time (`signoff sim signoff/isocan.toml twotone --corner tt`, extraction included), and the model bench runs its own two-tone at every corner.
 
+`.ci/run` on a clean clone of commit dfab23d, with an empty HOME, the Python environment, 321 tests and all three configurations (isocan SIGNOFF OPEN with the two pending rows above, isocan_bias and isocan_lna each SIGNOFF PASS), took 33 min 29 s of wall time on 8 cores and exited 0.
+
 The drawn blocks have their own sign-off, each SIGNOFF PASS with zero KLayout DRC errors and an LVS match in netgen (same `make signoff`). `signoff run signoff/isocan_lna.toml` gives the core's gain at 4.5 GHz with ideal references of 91, 82 and 37 uA as 12.67 dB at its worst (ff_hot). `signoff run signoff/isocan_bias.toml` gives the bias block's start after enable as 51.4 ns at its worst (ff_hot), and catches its planted layout fault.
 
 The residual of the input devices' noise at RFOUT, over what the follower path alone would pass, is -13.8 dB at 4.5 GHz at tt, and -8.9 and -19.7 dB at 3.1 and 5.8 GHz (ac bench of the run above). The NF at 4.5 GHz at tt is 2.44 dB, where it was 2.35 dB before the cancellation was set, because the aux pair's own noise now dominates (doc/failures.md, finding 30).
 
-The operating points of every RF device at the five corners are in doc/op.md (`make op`, schematic). Every RF device keeps 50 mV above vdss at every corner except M4c at ff_hot (31 mV), which is listed with its attempts in signoff/pending and doc/failures.md. The range crossings are in doc/crossings.md (`make crossings`), which was not run again after the resizing. Every item that is not met or not built is listed with its reason in signoff/pending, which CI prints.
+The operating points of every RF device at the five corners are in doc/op.md (`make op`, schematic). Every RF device keeps 50 mV above vdss at every corner except M4c at ff_hot (31 mV), which is listed with its attempts in signoff/pending and doc/failures.md. The range crossings are in doc/crossings.md (`make crossings` on the resized core at commit 3ac2e73, 15 rows judged at four crossings, none missed). Every item that is not met or not built is listed with its reason in signoff/pending, which CI prints.
 
 ## 4. Use
 

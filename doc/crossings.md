@@ -16,40 +16,43 @@ Every row that the benches feed is given at its worst crossing, misses included.
 
 | Row | Corner | Figure | Limit | Status |
 |---|---|---|---|---|
-| gain | x_ss_fast_passives | 10.458 dB | at least 10 | met |
-| nf | x_ff_hot_low | 2.88187 dB | at most 5 | met |
-| s11 | x_ff_hot_low | -8.32508 dB | at most -7 | met |
-| mu | x_ff_hot_low | 1.18907  | at least 1 | met |
-| mu_prime | x_ss_cold_high | 1.01551  | at least 1 | met |
-| startup_time | x_ff_hot_low | 61.5392 ns | at most 500 | met |
-| startup_current | x_ss_cold_high | 71.526 uA | at least 5 | met |
-| nf_4g5 | x_ff_hot_low | 2.62184 dB | at most 3.5 | met |
-| aux_balance | x_ff_slow_passives | 0.0522994  | at most 0.2 | met |
-| servo_settle | x_ff_slow_passives | 104.111 ns | at most 200 | met |
-| servo_overshoot | x_ss_cold_high | 0.166912  | at most 0.25 | met |
-| bias_start_fast | x_ff_hot_low | 61.5392 ns | at most 100 | met |
+| gain | x_ss_fast_passives | 11.2273 dB | at least 10 | met |
+| nf | x_ff_hot_low | 3.03293 dB | at most 5 | met |
+| s11 | x_ff_hot_low | -7.56239 dB | at most -7 | met |
+| mu | x_ss_cold_high | 1.20785  | at least 1 | met |
+| mu_prime | x_ss_cold_high | 1.01386  | at least 1 | met |
+| startup_time | x_ff_hot_low | 60.0711 ns | at most 500 | met |
+| startup_current | x_ss_cold_high | 71.5269 uA | at least 5 | met |
+| nf_4g5 | x_ff_hot_low | 2.75874 dB | at most 3.5 | met |
+| aux_balance | x_ss_fast_passives | 0.066445  | at most 0.2 | met |
+| gain_margin | x_ss_fast_passives | 11.2273 dB | at least 10.5 | met |
+| cancel | x_ff_hot_low | -11.486 dB | at most -10 | met |
+| servo_settle | x_ff_slow_passives | 121.827 ns | at most 200 | met |
+| servo_step | x_ff_slow_passives | 97.963 uA | at least 95, at most 105 | met |
+| servo_overshoot | x_ss_cold_high | 0.149872  | at most 0.25 | met |
+| bias_start_fast | x_ff_hot_low | 60.0711 ns | at most 100 | met |
 
 ## 2. Printed figures
 
 The benches' other figures follow, as printed.
 
-- ac at x_ss_cold_high: i3_ma=3.0142, i4_ma=3.0448, i5_ma=0.72815, aux_imbalance=0.042041, idda_ma=6.8367, vrfin_v=0.75088, vrfout_v=0.47202, cx_ff=501.73, a1_5g8=4.07, a1_100m=7.1224, out_x_100m_db=16.81, y_pole_ghz=4.0387, gain_min_db=10.916, gain_4g5_db=13.108
-- ac at x_ff_hot_low: i3_ma=5.107, i4_ma=5.1288, i5_ma=1.2836, aux_imbalance=0.016914, idda_ma=11.596, vrfin_v=0.67629, vrfout_v=0.41852, cx_ff=625.3, a1_5g8=4.2853, a1_100m=6.0132, out_x_100m_db=14.286, y_pole_ghz=5.892, gain_min_db=10.803, gain_4g5_db=12.788
-- ac at x_ss_fast_passives: i3_ma=3.596, i4_ma=3.5643, i5_ma=0.9349, aux_imbalance=0.033823, idda_ma=8.3377, vrfin_v=0.77995, vrfout_v=0.35995, cx_ff=546.86, a1_5g8=3.7323, a1_100m=5.1219, out_x_100m_db=14.065, y_pole_ghz=6.1715, gain_min_db=10.458, gain_4g5_db=12.336
-- ac at x_ff_slow_passives: i3_ma=4.2193, i4_ma=4.2698, i5_ma=0.9649, aux_imbalance=0.052299, idda_ma=9.3368, vrfin_v=0.63887, vrfout_v=0.50481, cx_ff=585.4, a1_5g8=4.4887, a1_100m=7.7664, out_x_100m_db=16.666, y_pole_ghz=4.1079, gain_min_db=10.933, gain_4g5_db=13.226
-- noise at x_ss_cold_high: nf_max_db=2.3378, nf_4g5_db=2.1391
-- noise at x_ff_hot_low: nf_max_db=2.8819, nf_4g5_db=2.6218
-- noise at x_ss_fast_passives: nf_max_db=2.5167, nf_4g5_db=2.3154
-- noise at x_ff_slow_passives: nf_max_db=2.7987, nf_4g5_db=2.5311
-- sp at x_ss_cold_high: s11_max_db=-10.073, mu_min=1.2578, mu_min_ghz=20, mu_prime_min=1.0155, mu_prime_min_ghz=20
-- sp at x_ff_hot_low: s11_max_db=-8.3251, mu_min=1.1891, mu_min_ghz=0.1, mu_prime_min=1.017, mu_prime_min_ghz=20
-- sp at x_ss_fast_passives: s11_max_db=-9.9261, mu_min=1.221, mu_min_ghz=0.1, mu_prime_min=1.0167, mu_prime_min_ghz=20
-- sp at x_ff_slow_passives: s11_max_db=-8.5117, mu_min=1.2329, mu_min_ghz=0.1, mu_prime_min=1.0159, mu_prime_min_ghz=20
-- bias at x_ss_cold_high: start_en_ns=37.211, start_ns=37.211, iref_ua=71.526, ibias_m2_ua=71.526, ibias_m5_ua=63.943, ibias_pcas_ua=29.001
-- bias at x_ff_hot_low: start_en_ns=61.539, start_ns=61.539, iref_ua=118.89, ibias_m2_ua=118.89, ibias_m5_ua=111.05, ibias_pcas_ua=47.839
-- bias at x_ss_fast_passives: start_en_ns=46.632, start_ns=46.632, iref_ua=100.83, ibias_m2_ua=100.83, ibias_m5_ua=77.845, ibias_pcas_ua=41.018
-- bias at x_ff_slow_passives: start_en_ns=26.899, start_ns=26.899, iref_ua=84.583, ibias_m2_ua=84.583, ibias_m5_ua=84.653, ibias_pcas_ua=33.999
-- servo at x_ss_cold_high: i4_step_ua=98.02, servo_settle_ns=100.17, servo_overshoot=0.16691
-- servo at x_ff_hot_low: i4_step_ua=96.947, servo_settle_ns=46.487, servo_overshoot=0.073593
-- servo at x_ss_fast_passives: i4_step_ua=96.664, servo_settle_ns=45.093, servo_overshoot=0.072309
-- servo at x_ff_slow_passives: i4_step_ua=97.983, servo_settle_ns=104.11, servo_overshoot=0.15206
+- ac at x_ss_cold_high: i3_ma=3.4175, i4_ma=3.4047, i5_ma=0.4427, aux_imbalance=0.02885, idda_ma=7.088, vrfin_v=0.78475, vrfout_v=0.40541, cx_ff=507.59, a1_5g8=3.9527, a1_100m=6.5819, out_x_100m_db=17.458, y_pole_ghz=4.3561, cy_ff=188.25, cancel_3g1_db=-9.554, cancel_4g5_db=-14.965, cancel_5g8_db=-18.171, gain_min_db=11.547, gain_4g5_db=13.717
+- ac at x_ff_hot_low: i3_ma=5.6311, i4_ma=5.5806, i5_ma=0.77662, aux_imbalance=0.065005, idda_ma=11.8, vrfin_v=0.72065, vrfout_v=0.35637, cx_ff=626.65, a1_5g8=3.9928, a1_100m=5.2857, out_x_100m_db=14.278, y_pole_ghz=6.6862, cy_ff=196.9, cancel_3g1_db=-7.5282, cancel_4g5_db=-11.486, cancel_5g8_db=-16.951, gain_min_db=11.366, gain_4g5_db=13.337
+- ac at x_ss_fast_passives: i3_ma=4.1211, i4_ma=4.0805, i5_ma=0.60988, aux_imbalance=0.066445, idda_ma=8.7008, vrfin_v=0.81535, vrfout_v=0.34593, cx_ff=559.16, a1_5g8=3.4236, a1_100m=4.3764, out_x_100m_db=14.581, y_pole_ghz=7.2839, cy_ff=184.5, cancel_3g1_db=-9.8007, cancel_4g5_db=-14.444, cancel_5g8_db=-15.187, gain_min_db=11.227, gain_4g5_db=13.12
+- ac at x_ff_slow_passives: i3_ma=4.6278, i4_ma=4.5953, i5_ma=0.56025, aux_imbalance=0.058029, idda_ma=9.505, vrfin_v=0.68036, vrfout_v=0.39875, cx_ff=585.7, a1_5g8=4.393, a1_100m=7.3151, out_x_100m_db=17.013, y_pole_ghz=4.3561, cy_ff=197.09, cancel_3g1_db=-7.3344, cancel_4g5_db=-11.506, cancel_5g8_db=-20.411, gain_min_db=11.618, gain_4g5_db=13.856
+- noise at x_ss_cold_high: nf_max_db=2.4111, nf_4g5_db=2.2038
+- noise at x_ff_hot_low: nf_max_db=3.0329, nf_4g5_db=2.7587
+- noise at x_ss_fast_passives: nf_max_db=2.5943, nf_4g5_db=2.3929
+- noise at x_ff_slow_passives: nf_max_db=2.9163, nf_4g5_db=2.6299
+- sp at x_ss_cold_high: s11_max_db=-9.0139, mu_min=1.2079, mu_min_ghz=20, mu_prime_min=1.0139, mu_prime_min_ghz=20
+- sp at x_ff_hot_low: s11_max_db=-7.5624, mu_min=1.225, mu_min_ghz=0.1, mu_prime_min=1.0158, mu_prime_min_ghz=20
+- sp at x_ss_fast_passives: s11_max_db=-8.8252, mu_min=1.2618, mu_min_ghz=0.1, mu_prime_min=1.0152, mu_prime_min_ghz=20
+- sp at x_ff_slow_passives: s11_max_db=-7.7144, mu_min=1.249, mu_min_ghz=20, mu_prime_min=1.0146, mu_prime_min_ghz=20
+- bias at x_ss_cold_high: start_en_ns=38.243, start_ns=38.243, iref_ua=71.527, ibias_m2_ua=71.527, ibias_m5_ua=72.939, ibias_pcas_ua=29.001
+- bias at x_ff_hot_low: start_en_ns=60.071, start_ns=60.071, iref_ua=118.89, ibias_m2_ua=118.89, ibias_m5_ua=125.01, ibias_pcas_ua=47.839
+- bias at x_ss_fast_passives: start_en_ns=43.492, start_ns=43.492, iref_ua=100.83, ibias_m2_ua=100.83, ibias_m5_ua=99.302, ibias_pcas_ua=41.018
+- bias at x_ff_slow_passives: start_en_ns=26.356, start_ns=26.356, iref_ua=84.583, ibias_m2_ua=84.583, ibias_m5_ua=88.013, ibias_pcas_ua=33.999
+- servo at x_ss_cold_high: i4_step_ua=98.871, servo_settle_ns=117.64, servo_overshoot=0.14987
+- servo at x_ff_hot_low: i4_step_ua=98.132, servo_settle_ns=55.955, servo_overshoot=0.069876
+- servo at x_ss_fast_passives: i4_step_ua=98.205, servo_settle_ns=52.972, servo_overshoot=0.074736
+- servo at x_ff_slow_passives: i4_step_ua=97.963, servo_settle_ns=121.83, servo_overshoot=0.1248
