@@ -58,25 +58,32 @@ def macro_includes():
     return "\n".join(lines)
 
 
-def tied_gain_deck(title, frequency, data):
-    """The tied macro's .ac at one frequency, with the bench source and load."""
-    return f"""{title}
-{macro_includes()}
-
-VDDA   vdda   0  {{vdd}}
+def tied_circuit(source):
+    """Supplies, the 50 ohm source network, the tied macro and the mixer load, behind a source into emf."""
+    return f"""VDDA   vdda   0  {{vdd}}
 VDDD   vddd   0  {{vddd}}
-VS     emf    0  dc 0 ac 1
+{source}
 RS     emf    in 50
 XIN    in     rfin  input_network
 XDUT   rfin   rfout vdda vddd 0 vdda vdda isocan_tied
-XMIX   rfout  mixer_load
+XMIX   rfout  mixer_load"""
+
+
+def tied_gain_deck(title, frequency, data, includes=None, points=1, stop=None):
+    """The tied macro's .ac, with the bench source and load, at one frequency or over a linear sweep."""
+    includes = macro_includes() if includes is None else includes
+    stop = frequency if stop is None else stop
+    return f"""{title}
+{includes}
+
+{tied_circuit("VS     emf    0  dc 0 ac 1")}
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option numdgt=8
-ac lin 1 {frequency} {frequency}
+option numdgt=12
+ac lin {points} {frequency:.6g} {stop:.6g}
 wrdata {data} v(emf) v(rfout)
 .endc
 .end

@@ -9,7 +9,7 @@ from scipy.interpolate import CubicSpline
 
 from .checks import MeasurementError, matched, real, scale
 from .model import emf_dbm
-from .ngspice import macro_includes, simulate
+from .ngspice import macro_includes, simulate, tied_circuit, tied_gain_deck
 from .rf import Z0
 
 # ============================================================================
@@ -221,17 +221,12 @@ def tone_deck(title, includes, test, amplitude, data):
     """Two equal tones from the 50 ohm source into the tied macro."""
     tones = test.tones
     stop = SETTLE + WINDOW
+    sources = (f"VTA    tone   0  dc 0 sin(0 {amplitude:.9g} {tones[0]:.9g})\n"
+               f"VTB    emf    tone  dc 0 sin(0 {amplitude:.9g} {tones[1]:.9g})")
     return f"""{title}
 {includes}
 
-VDDA   vdda   0     {{vdd}}
-VDDD   vddd   0     {{vddd}}
-VTA    tone   0     dc 0 sin(0 {amplitude:.9g} {tones[0]:.9g})
-VTB    emf    tone  dc 0 sin(0 {amplitude:.9g} {tones[1]:.9g})
-RS     emf    in    50
-XIN    in     rfin  input_network
-XDUT   rfin   rfout vdda vddd 0 vdda vdda isocan_tied
-XMIX   rfout  mixer_load
+{tied_circuit(sources)}
 
 .control
 set num_threads=1
@@ -249,27 +244,7 @@ wrdata {data} v(emf) v(rfout)
 
 def gain_deck(title, includes, data):
     low, high, count = GAIN_SWEEP
-    return f"""{title}
-{includes}
-
-VDDA   vdda   0     {{vdd}}
-VDDD   vddd   0     {{vddd}}
-VS     emf    0     dc 0 ac 1
-RS     emf    in    50
-XIN    in     rfin  input_network
-XDUT   rfin   rfout vdda vddd 0 vdda vdda isocan_tied
-XMIX   rfout  mixer_load
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=12
-ac lin {count} {low:.6g} {high:.6g}
-wrdata {data} v(emf) v(rfout)
-.endc
-.end
-"""
+    return tied_gain_deck(title, low, data, includes, count, high)
 
 
 # ============================================================================
