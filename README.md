@@ -92,7 +92,7 @@ The run is `signoff run signoff/isocan.toml` at commit 2c42987, started by `make
 
 `make signoff` at commit 2c42987 ran the three configurations (isocan SIGNOFF OPEN as above, isocan_bias and isocan_lna each SIGNOFF PASS) in 31 min 37 s of wall time and 190 min of CPU time on 8 cores, over the 30 minutes that CI aims at. The isocan configuration alone took 23.6 min for its rows and 7.1 min for its faults. Of that, one run of the twotone bench at tt takes 124 s of CPU time (`signoff sim signoff/isocan.toml twotone --corner tt`, extraction included), and the model bench runs its own two-tone at every corner.
 
-`.ci/run` on a clean clone of commit dfab23d, with an empty HOME, the Python environment, 321 tests and all three configurations (isocan SIGNOFF OPEN with the two pending rows above, isocan_bias and isocan_lna each SIGNOFF PASS), took 33 min 29 s of wall time on 8 cores and exited 0.
+`.ci/run` on a clean clone of commit b6f5a8c, with an empty HOME, the Python environment, 321 tests and all three configurations (isocan SIGNOFF OPEN with the two pending rows above, isocan_bias and isocan_lna each SIGNOFF PASS), took 40 min 19 s of wall time on 8 cores, shared with another run for part of it, and exited 0. The run before it, on commit dfab23d alone on the machine, took 33 min 29 s.
 
 The drawn blocks have their own sign-off, each SIGNOFF PASS with zero KLayout DRC errors and an LVS match in netgen (same `make signoff`). `signoff run signoff/isocan_lna.toml` gives the core's gain at 4.5 GHz with ideal references of 91, 82 and 37 uA as 12.67 dB at its worst (ff_hot). `signoff run signoff/isocan_bias.toml` gives the bias block's start after enable as 51.4 ns at its worst (ff_hot), and catches its planted layout fault.
 
