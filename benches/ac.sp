@@ -4,8 +4,9 @@ ISOCAN ac bench: gain, input capacitance and aux balance
 * ============================================================================
 * Every figure comes from node voltages and supply currents, so the bench
 * reads the same on the extracted netlists. I4 and I5 are the currents of
-* their own supply pins, and the RL current is V(lout) over the series
-* resistance of the output inductor model, read from its instance.
+* their own supply pins. RL returns through the output inductor to the
+* core's reference, so the RL current is the drop across the inductor
+* model's series resistance, read from its instance.
 .include spice/isocan_lout.sp
 .include spice/isocan_analog.sp
 .include spice/isocan.sp
@@ -29,14 +30,14 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
-save v(emf) v(rfin) v(rfout) v(xin.s3) v(xdut.xana.lout) v(xdut.xana.xlna.y) i(vdd4) i(vdd5) i(vdda)
+save v(emf) v(rfin) v(rfout) v(xin.s3) v(xdut.xana.lout) v(xdut.xana.vref) v(xdut.xana.xlna.y) i(vdd4) i(vdd5) i(vdda)
 
 * aux balance
 op
 let i4 = -i(vdd4)
 let i5 = -i(vdd5)
-let i_rl = v(xdut.xana.lout) / @r.xdut.xana.xlout.rout[resistance]
-let i3 = i4 + i5 - i_rl
+let i_rl = (v(xdut.xana.lout) - v(xdut.xana.vref)) / @r.xdut.xana.xlout.rout[resistance]
+let i3 = i4 - i_rl
 let imbalance = abs(i4 - i3) / i5
 let i3_ma = i3 * 1e3
 let i4_ma = i4 * 1e3
@@ -53,6 +54,10 @@ echo "vrfout_v = $&v(rfout)"
 * band
 ac lin 28 3.1e9 5.8e9
 wrdata ac.dat v(emf) v(rfout)
+
+* below the band
+ac lin 1 2.4e9 2.4e9
+wrdata ac_2g4.dat v(emf) v(rfout)
 
 * input capacitance at 4.5 GHz, pad included
 ac lin 1 4.5e9 4.5e9
@@ -71,7 +76,7 @@ echo "a1_100m = $&a1_low"
 echo "out_x_100m_db = $&out_x_db"
 
 * single-pole estimate of the Y node's pole
-let ratio = a1_low / ac3.a1_top
+let ratio = a1_low / ac4.a1_top
 if ratio gt 1
   let y_pole_ghz = 5.8 / sqrt(ratio * ratio - 1)
   echo "y_pole_ghz = $&y_pole_ghz"

@@ -15,7 +15,7 @@ COMMAND = ("signoff sim benches/crossings.toml " + " ".join(BENCHES)
            + " --samples 0 -j 4 --out build/crossings --corner " + ",".join(CORNERS))
 
 PAIR = re.compile(r"^\w+=-?[0-9.]+(?:e[-+]?[0-9]+)?$")
-ROW = re.compile(r"^row (\w+), (met|missed)[^:]*: (\S+) ?(\S*) \(([^)]*)\) at (\w+)")
+ROW = re.compile(r"^row (\w+), (met|missed)\b[^:]*: (\S+) ?(\S*) \(([^)]*)\) at (\w+)")
 FIGURES = re.compile(r"^(\w+) (x_\w+): (.*)$")
 
 
@@ -23,10 +23,11 @@ def read_output(stdout):
     """Rows and figures of a signoff sim run; raises ValueError unless every bench gave figures at every crossing."""
     rows, figures, problems = [], [], []
     for line in stdout.splitlines():
-        if match := ROW.match(line):
-            rows.append(match.groups())
-        elif line.startswith("row ") and "not measured" in line:
-            problems.append(line)
+        if line.startswith("row "):
+            if match := ROW.match(line):
+                rows.append(match.groups())
+            else:
+                problems.append(f"row not read as met or missed: {line}")
         elif match := FIGURES.match(line):
             bench, corner, text = match.groups()
             if all(PAIR.match(pair.strip()) for pair in text.split(",")):

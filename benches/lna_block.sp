@@ -2,13 +2,12 @@ ISOCAN LNA core bench: gain at 4.5 GHz with ideal bias currents
 * ============================================================================
 * lna_block.sp : LNA core alone, bias currents from the bench
 * ============================================================================
-* The three references are the bias block's outputs at tt, as ideal
+* The two references are the bias block's outputs at tt, as ideal
 * currents, so a shift here belongs to the core alone.
 .include spice/isocan_lout.sp
 .include benches/fixtures.sp
 
 .param ibias_m2   = 91u
-.param ibias_m5   = 82u
 .param ibias_pcas = 37u
 
 VDDA   vdda  0     {vdd}
@@ -17,13 +16,12 @@ VFC    fc    0     0
 VS     emf   0     dc 0 ac 1
 RS     emf   in    50
 XIN    in    rfin  input_network
-XDUT   vdda 0 rfin rfout lout en fc d2 b5 pcas vdda vdda isocan_lna
-XLOUT  lout  0     isocan_lout
+XDUT   vdda 0 rfin rfout lout en fc d2 vref pcas vdda vdda isocan_lna
+XLOUT  lout  vref  isocan_lout
 XMIX   rfout mixer_load
 
 * references
 IM2    d2    0     {ibias_m2}
-IM5    vdda  b5    {ibias_m5}
 IPCAS  pcas  0     {ibias_pcas}
 
 .control

@@ -22,7 +22,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
-sp dec 20 100e6 30e9
+* A decade sweep stops at its last grid point below the stop frequency, so a
+* stop at 40 GHz would end at 39.8 GHz; 45 GHz takes the grid past 40 GHz.
+sp dec 20 100e6 45e9
 wrdata sp.dat S_1_1 S_2_1 S_1_2 S_2_2
 .endc
 .end

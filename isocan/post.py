@@ -8,7 +8,9 @@ import sys
 from pathlib import Path
 
 from .checks import MeasurementError
-from .rf import gain_figures, kelvin, noise_figures, s11_max_db, stability_minima
+from .rf import (BAND, BELOW_BAND, STABILITY_40G, STABILITY_BAND, gain_at_db,
+                 gain_figures, gain_tilt_db, kelvin, noise_figures, s11_max_db,
+                 stability_minima)
 from .wrdata import read_wrdata
 
 USAGE = "usage: python -m isocan.post {ac,noise,sp}"
@@ -45,13 +47,21 @@ def vector(table, name, complex_values):
 # Benches
 # ============================================================================
 
+def gain_voltages(table):
+    return dict(v_out=vector(table, "v(rfout)", True), v_emf=vector(table, "v(emf)", True))
+
+
 def ac(folder):
-    table = sweep(folder, "ac.dat")
-    gain_min, gain_centre = gain_figures(
-        table.scale,
-        v_out=vector(table, "v(rfout)", True),
-        v_emf=vector(table, "v(emf)", True))
-    return [("gain_min_db", gain_min), ("gain_4g5_db", gain_centre)]
+    band = sweep(folder, "ac.dat")
+    gain_min, gain_centre = gain_figures(band.scale, **gain_voltages(band))
+    tilt = gain_tilt_db(band.scale, **gain_voltages(band))
+
+    below = sweep(folder, "ac_2g4.dat")
+    gain_below = gain_at_db(below.scale, **gain_voltages(below), point=BELOW_BAND)
+    return [("gain_min_db",  gain_min),
+            ("gain_4g5_db",  gain_centre),
+            ("gain_tilt_db", tilt),
+            ("gain_2g4_db",  gain_below)]
 
 
 def noise(folder):
@@ -73,12 +83,20 @@ def sp_parameters(folder):
 
 def sp(folder):
     frequency, parameters = sp_parameters(folder)
-    (mu_min, mu_at), (mu_prime_min, mu_prime_at) = stability_minima(frequency, **parameters)
-    return [("s11_max_db", s11_max_db(frequency, **parameters)),
-            ("mu_min", mu_min),
-            ("mu_min_ghz", mu_at / 1e9),
-            ("mu_prime_min", mu_prime_min),
-            ("mu_prime_min_ghz", mu_prime_at / 1e9)]
+    s11_max = s11_max_db(frequency, **parameters, band=BAND)
+    (mu_min, mu_at), (mu_prime_min, mu_prime_at) = stability_minima(
+        frequency, **parameters, band=STABILITY_BAND)
+    (mu_wide, mu_wide_at), (mu_prime_wide, mu_prime_wide_at) = stability_minima(
+        frequency, **parameters, band=STABILITY_40G)
+    return [("s11_max_db",           s11_max),
+            ("mu_min",               mu_min),
+            ("mu_min_ghz",           mu_at / 1e9),
+            ("mu_prime_min",         mu_prime_min),
+            ("mu_prime_min_ghz",     mu_prime_at / 1e9),
+            ("mu_min_40g",           mu_wide),
+            ("mu_min_40g_ghz",       mu_wide_at / 1e9),
+            ("mu_prime_min_40g",     mu_prime_wide),
+            ("mu_prime_min_40g_ghz", mu_prime_wide_at / 1e9)]
 
 
 BENCHES = {"ac": ac, "noise": noise, "sp": sp}

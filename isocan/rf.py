@@ -17,7 +17,9 @@ KELVIN_OFFSET   = 273.15
 
 BAND            = (3.1e9, 5.8e9)    # Hz
 CENTRE          = 4.5e9             # Hz
+BELOW_BAND      = 2.4e9             # Hz
 STABILITY_BAND  = (0.1e9, 20e9)     # Hz
+STABILITY_40G   = (0.1e9, 40e9)     # Hz, printed only
 
 MIXER_C         = 200e-15           # F
 MIXER_R         = 1e3               # ohm
@@ -106,6 +108,17 @@ def gain_figures(frequency, v_out, v_emf, band=BAND, centre=CENTRE):
     """Return (band minimum, value at centre) of the gain in dB."""
     gain = gain_db(v_out, v_emf)
     return band_min(frequency, gain, *band), value_at(frequency, gain, centre)
+
+
+def gain_tilt_db(frequency, v_out, v_emf, band=BAND):
+    """Highest less lowest gain over the band, in dB."""
+    gain = gain_db(v_out, v_emf)
+    return band_max(frequency, gain, *band) - band_min(frequency, gain, *band)
+
+
+def gain_at_db(frequency, v_out, v_emf, point):
+    """Gain in dB at one frequency, which the sweep must reach."""
+    return value_at(frequency, gain_db(v_out, v_emf), point)
 
 
 # ============================================================================

@@ -9,14 +9,13 @@
 * substrate with its neighbours, rounded up.
 
 .subckt isocan_analog vdda vss rfin rfout en fc vdd4 vdd5
-XLNA   vdda vss rfin rfout lout en fc bias_m2 bias_m5 bias_pcas vdd4 vdd5 isocan_lna
+XLNA   vdda vss rfin rfout lout en fc bias_m2 vref bias_pcas vdd4 vdd5 isocan_lna
 XBIAS  vdda vss en fc bias_m2 bias_m5 bias_pcas isocan_bias
-XLOUT  lout vss isocan_lout
+XLOUT  lout vref isocan_lout
 
 * wire loads
 XWRF   rfout     vss  cparasitic c=6f      ; 60 um, core edge to the RFOUT pin
 XWLO   lout      vss  cparasitic c=6f      ; 60 um, core to Lout
 XWB2   bias_m2   vss  cparasitic c=8f      ; 80 um, bias block to core
-XWB5   bias_m5   vss  cparasitic c=8f      ; 80 um
 XWBC   bias_pcas vss  cparasitic c=8f      ; 80 um
 .ends isocan_analog

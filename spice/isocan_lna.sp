@@ -4,7 +4,7 @@
 * Fingers are 2 um at L = 0.13 um throughout, so every mirror ratio is a
 * finger count. Junction areas follow the PDK's own shared-diffusion rule.
 
-.subckt isocan_lna vdda vss rfin rfout lout en fc d2 b5 pcas vdd4 vdd5
+.subckt isocan_lna vdda vss rfin rfout lout en fc d2 vref pcas vdd4 vdd5
 
 * ----------------------------------------------------------------------------
 * Input stage
@@ -25,15 +25,15 @@ XMD2  d2    d2    vdda  vdda  sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p p
 * benches can read I4 and I5 as supply currents.
 XM3   rfout rfin  vss   vss   sg13_lv_nmos w=68u l=0.13u ng=34 as=13.5p ad=12.9p ps=85.52u pd=80.92u   ; gm3 about 30 mS at tt
 XM4   a4    g4    vdd4  vdda  sg13_lv_pmos w=136u l=0.13u ng=68 as=26.4p ad=25.8p ps=166.4u pd=161.8u   ; 68/14 x M4R, wide for gm4 and its vdss at ss_hot
-XM4C  rfout vss   a4    vdda  sg13_lv_pmos w=140u l=0.13u ng=70 as=27.2p ad=26.6p ps=171.2u pd=166.6u   ; gate at vss, wide so V_SG4c leaves M4 its vdss
+XM4C  rfout g4c   a4    vdda  sg13_lv_pmos w=200u l=0.13u ng=100 as=38.6p ad=38p ps=242.8u pd=238.2u   ; gate at vss, wide so V_SG4c leaves M4 its vdss
 XCC4  rfin  g4    cap_cmim w=22u l=22u                                                            ; 0.73 pF, ten times Cgs4
 XRB4  g4    g4s   vss   rppd w=0.5u l=38u b=0                                                     ; 20 kohm, from the balance servo
 
 * Aux replica of eight fingers (M3R) and fourteen (M4R), so I4 = I3 through M4R to within
 * about 15%. It presets M4's gate during fast-charge, and the balance servo
 * below trims what is left.
-XM3R  b4    xr    vss   vss   sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
-XM4R  b4    b4    vdda  vdda  sg13_lv_pmos w=28u l=0.13u ng=14 as=5.92p ad=5.32p ps=37.92u pd=33.32u
+XM3R  b4    xr    vss   vss   sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM4R  b4    b4    vdda  vdda  sg13_lv_pmos w=4u l=0.13u ng=2 as=1.04p ad=0.44p ps=6.08u pd=2.44u
 XRR   y     xr    vss   rppd w=0.5u l=38u b=0                                                     ; 20 kohm, takes V(Y) = V(X) without the RF
 XCR   xr    vss   cap_cmim w=10u l=10u                                                            ; 0.15 pF
 
@@ -47,8 +47,8 @@ XCR   xr    vss   cap_cmim w=10u l=10u                                          
 XRS   rfout sen   vss   rppd w=0.5u l=38u b=0                                                     ; 20 kohm
 XCS   sen   vss   cap_cmim w=7u l=7u                                                              ; 74 fF, 110 MHz, second pole above the loop's crossover
 XMSA  oa    sen   tail  vdda  sg13_lv_pmos w=16u l=1u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u  ; long pair for a low offset
-XMSB  g4s   outr  tail  vdda  sg13_lv_pmos w=16u l=1u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
-XMST  tail  pb    vdda  vdda  sg13_lv_pmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u      ; tail, a quarter of MSPB
+XMSB  g4s   vrs   tail  vdda  sg13_lv_pmos w=16u l=1u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+XMST  tail  pb    vdda  vdda  sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u      ; tail, a quarter of MSPB
 XMSPB pcas  pcas  vdda  vdda  sg13_lv_pmos w=16u l=2u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u  ; diode on ibias_pcas
 XRPB  pcas  pb    vss   rppd w=0.5u l=38u b=0                                                     ; 20 kohm, filters the tail
 XMSLA oa    oa    foot  vss   sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
@@ -61,33 +61,29 @@ XCSV3 g4s   vss   cap_cmim w=29u l=29u
 * ----------------------------------------------------------------------------
 * Follower and load
 * ----------------------------------------------------------------------------
-XM5   vdd5  g5    rfout vss   sg13_lv_nmos w=44u l=0.13u ng=22 as=8.92p ad=8.32p ps=56.7u pd=52.1u     ; 22/4 x M5r at half the old current, gm5 sized for the cancellation ratio
-XCC5  y     g5    cap_cmim w=22u l=22u                                                            ; 1.0 pF, keeps the divider into Cgd5 under 1 dB
-XRB5  g5    b5    vss   rppd w=0.5u l=38u b=0                                                     ; 20 kohm
+XM5   vdd5  g5    s5    vss   sg13_lv_nmos w=44u l=0.13u ng=22 as=8.92p ad=8.32p ps=56.7u pd=52.1u
+XCC5  y     g5    cap_cmim w=22u l=22u
+XRB5  g5    vdda  vss   rppd w=0.5u l=38u b=0
+XCC6A rfout s5    cap_cmim w=29u l=29u
+XCC6B rfout s5    cap_cmim w=29u l=29u
+XM6   s5    n6    vss   vss   sg13_lv_nmos w=32u l=0.5u ng=16 as=6.64p ad=6.04p ps=43.64u pd=39.04u
+XM6R  n6    n6    vss   vss   sg13_lv_nmos w=4u l=0.5u ng=2 as=1.04p ad=0.44p ps=6.08u pd=2.44u
+XMP5  n6    b4    vdda  vdda  sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* RL and its replica RLr are built of one unit, rppd in series with rhigh.
-* RL is four units in parallel. RLr is one unit in series with two in
-* parallel (1.5 units), so V(rfout) = I5 x RL follows the replica with
-* I5 = 6 x I5r, and sits at 0.35 to 0.41 V over the corners. That keeps M3
-* above its vdss at ss_hot and leaves M4c what it can at ff_hot. rhigh falls
-* with temperature and at bcs, as the bias current rises.
-XRLA1 rfout rl1   vss   rppd  w=1u l=0.5u b=0                                                   ; unit, rppd part
-XRLB1 rl1   lout  vss   rhigh w=1u l=1.6u b=0                                                  ; unit, rhigh part
-XRLA2 rfout rl2   vss   rppd  w=1u l=0.5u b=0
-XRLB2 rl2   lout  vss   rhigh w=1u l=1.6u b=0
-XRLA3 rfout rl3   vss   rppd  w=1u l=0.5u b=0
-XRLB3 rl3   lout  vss   rhigh w=1u l=1.6u b=0
-XRLA4 rfout rl4   vss   rppd  w=1u l=0.5u b=0
-XRLB4 rl4   lout  vss   rhigh w=1u l=1.6u b=0
+XRL   rfout lout  vss   rsil w=1u l=12u b=0
 
-* M5 replica on ibias_m5, 4/22 of M5 with 4/1.5 x RL
-XM5R  b5    b5    outr  vss   sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.1u pd=9.52u   ; four fingers, so its mismatch to M5 stays a few percent of I5
-XRLR1 outr  rlr1  vss   rppd  w=1u l=0.5u b=0
-XRLR2 rlr1  rlr2  vss   rhigh w=1u l=1.6u b=0
-XRLR3 rlr2  rlr3  vss   rppd  w=1u l=0.5u b=0
-XRLR4 rlr3  vss   vss   rhigh w=1u l=1.6u b=0
-XRLR5 rlr2  rlr5  vss   rppd  w=1u l=0.5u b=0
-XRLR6 rlr5  vss   vss   rhigh w=1u l=1.6u b=0
+XRA   vdda  vref  vss   rppd w=5u l=108u b=0
+XRB   vref  g4c   vss   rppd w=5u l=42u b=0
+XRC   g4c   rfoot vss   rppd w=5u l=4.6u b=0
+XMRF  rfoot en    vss   vss   sg13_lv_nmos w=8u l=0.13u ng=4 as=1.84p ad=1.84p ps=11.84u pd=11.84u
+XRSA  vdda  vrs   vss   rppd w=0.5u l=108u b=0
+XRSB  vrs   rsm   vss   rppd w=0.5u l=42u b=0
+XRSC  rsm   rsf   vss   rppd w=0.5u l=4.6u b=0
+XMRS  rsf   en    vss   vss   sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XCRS  vrs   vss   cap_cmim w=10u l=10u
+XCRA  vref  vss   cap_cmim w=29u l=29u
+XCRB  vref  vss   cap_cmim w=29u l=29u
+XCG4C g4c   vss   cap_cmim w=22u l=22u
 
 * ----------------------------------------------------------------------------
 * Enable and fast-charge inverters
@@ -112,8 +108,7 @@ XSPD_PB  pcas  en   vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p p
 XSPD_PBF pb    en   vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSPD_Y   y     enb  vss  vss  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSPD_XR  xr    enb  vss  vss  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XSPD_G5  g5    enb  vss  vss  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XSPD_B5  b5    enb  vss  vss  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSPD_N6  n6    enb  vss  vss  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ----------------------------------------------------------------------------
 * Fast-charge gates across the bias resistors
@@ -124,7 +119,7 @@ XSFC_4N  g4    fc   b4   vss  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p p
 XSFC_4P  g4    fcb  b4   vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XSFC_SN  g4s   fc   b4   vss  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSFC_SP  g4s   fcb  b4   vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XSFC_5N  g5    fc   b5   vss  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XSFC_5P  g5    fcb  b5   vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XSFC_5N  g5    fc   vdda vss  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSFC_5P  g5    fcb  vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 .ends isocan_lna

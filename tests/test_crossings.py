@@ -44,3 +44,20 @@ def test_row_not_measured_fails():
 def test_empty_output_fails():
     with pytest.raises(ValueError):
         crossings.read_output("")
+
+
+@pytest.mark.parametrize("status", [
+    "waived on the schematic",
+    "metered at every crossing",
+    "MET at every crossing",
+])
+def test_row_of_unknown_status_fails(status):
+    line = f"row gain, {status}: 11.2 dB (at least 10) at x_ss_cold_high"
+    with pytest.raises(ValueError, match="row not read as met or missed: row gain"):
+        crossings.read_output(COMPLETE + line + "\n")
+
+
+def test_met_row_without_its_figure_fails():
+    cut = COMPLETE.replace("11.2 dB (at least 10) at x_ss_cold_high", "(at least 10)")
+    with pytest.raises(ValueError, match="row not read"):
+        crossings.read_output(cut)

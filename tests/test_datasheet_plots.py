@@ -96,6 +96,8 @@ def sample_run(tmp_path_factory):
             folder = run / "spec" / bench / corner.name
             folder.mkdir(parents=True)
             shutil.copy(CASES / f"{bench}.dat", folder)
+            if bench == "ac":
+                shutil.copy(CASES / "ac_2g4.dat", folder)
             with pytest.MonkeyPatch.context() as patch:
                 patch.setenv("SIGNOFF_TEMP", str(corner.celsius))
                 figures = post.BENCHES[bench](folder)

@@ -9,10 +9,10 @@ import pytest
 import skrf
 
 from isocan import MeasurementError, read_wrdata
-from isocan.rf import (BOLTZMANN, T0, band_max, band_min, gain_db, gain_figures,
-                       gamma_in, kelvin, mixer_impedance, nf_db, noise_figures,
-                       reflection, s11_max_db, stability, stability_min,
-                       stability_minima)
+from isocan.rf import (BOLTZMANN, T0, band_max, band_min, gain_at_db, gain_db,
+                       gain_figures, gain_tilt_db, gamma_in, kelvin, mixer_impedance,
+                       nf_db, noise_figures, reflection, s11_max_db, stability,
+                       stability_min, stability_minima)
 
 CASES = Path(__file__).parent / "cases"
 RS = 50.0
@@ -46,6 +46,58 @@ def test_gain_band_minimum_either_way(slope):
     minimum, centre = gain_figures(frequency, out, emf)
     assert minimum == pytest.approx(10.6 if slope > 0 else 10.7, abs=1e-9)
     assert centre == pytest.approx(12, abs=1e-9)
+
+
+@pytest.mark.parametrize("slope", [+1, -1])
+def test_gain_tilt_either_way(slope):
+    # 1 dB/GHz over 2.7 GHz of band, with a peak below it and a dip above it
+    frequency = sweep(1e9, 8e9, 71)
+    gain = 12 + slope * (frequency - 4.5e9) / 1e9
+    gain[frequency < 3e9] = 30
+    gain[frequency > 5.9e9] = 0
+    emf = np.full(frequency.size, 0.3 + 0.1j)
+    out = emf / 2 * 10 ** (gain / 20)
+    assert gain_tilt_db(frequency, out, emf) == pytest.approx(2.7, abs=1e-9)
+
+
+def test_gain_tilt_of_flat_gain_is_zero():
+    frequency = sweep(3e9, 6e9, 31)
+    emf = np.ones(frequency.size, dtype=complex)
+    assert gain_tilt_db(frequency, -3j * emf, emf) == pytest.approx(0, abs=1e-12)
+
+
+def test_gain_tilt_band_not_covered():
+    frequency = sweep(3.2e9, 6e9, 29)
+    emf = np.ones(frequency.size, dtype=complex)
+    with pytest.raises(MeasurementError, match="does not cover"):
+        gain_tilt_db(frequency, 2 * emf, emf)
+
+
+def test_gain_at_one_point():
+    # 2 x 2.5 = 5, so 13.9794 dB; 2 x 0.05 = 0.1, so -20 dB whatever the phase
+    frequency = np.array([2.4e9])
+    assert gain_at_db(frequency, [2.5 + 0j], [1 + 0j], 2.4e9) == pytest.approx(13.9794, abs=1e-4)
+    assert gain_at_db(frequency, [-0.05j], [1 + 0j], 2.4e9) == pytest.approx(-20, abs=1e-9)
+    assert gain_at_db(frequency, [0.5j], [-2 + 0j], 2.4e9) == pytest.approx(-6.0206, abs=1e-4)
+
+
+def test_gain_at_point_between_two():
+    # 10 dB at 2.3 GHz and 14 dB at 2.5 GHz, halfway in dB at 2.4 GHz
+    frequency = np.array([2.3e9, 2.5e9])
+    emf = np.ones(2, dtype=complex)
+    out = emf / 2 * 10 ** (np.array([10.0, 14.0]) / 20)
+    assert gain_at_db(frequency, out, emf, 2.4e9) == pytest.approx(12, abs=1e-9)
+
+
+def test_gain_at_faulty_inputs():
+    with pytest.raises(MeasurementError, match="outside the sweep"):
+        gain_at_db(np.array([2.5e9]), [1 + 0j], [1 + 0j], 2.4e9)
+    with pytest.raises(MeasurementError, match="zero source"):
+        gain_at_db(np.array([2.4e9]), [1 + 0j], [0j], 2.4e9)
+    with pytest.raises(MeasurementError, match="NaN"):
+        gain_at_db(np.array([2.4e9]), [np.nan + 0j], [1 + 0j], 2.4e9)
+    with pytest.raises(MeasurementError, match="points against"):
+        gain_at_db(np.array([2.4e9]), [1 + 0j, 1 + 0j], [1 + 0j], 2.4e9)
 
 
 def test_gain_band_edge_between_points():

@@ -19,7 +19,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-sp dec 10 100meg 30g
+sp dec 10 100meg 60g
 wrdata sp.dat S_1_1 S_2_1 S_1_2 S_2_2
 .endc
 

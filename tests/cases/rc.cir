@@ -25,6 +25,8 @@ set wr_vecnames
 
 ac dec 50 1g 10g
 wrdata ac.dat v(emf) v(rfout)
+ac lin 1 2.4g 2.4g
+wrdata ac_2g4.dat v(emf) v(rfout)
 
 noise v(rfout) vsrc dec 10 1g 10g
 setplot noise1
