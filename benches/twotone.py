@@ -2,6 +2,8 @@
 # ============================================================================
 # twotone.py : IIP3 and IIP2 of the macro on its transistors
 # ============================================================================
+# Sign-off reads these figures from the model bench, which runs the same
+# two-tone at each corner's own sample. This bench runs it alone.
 
 import sys
 from pathlib import Path

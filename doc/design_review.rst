@@ -261,3 +261,123 @@ The macro as drawn (LNA core and bias extracted, SIGNOFF PASS on all three confi
      - misleads
      - The README's and datasheet's tables are written by doc/datasheet_tables.py from the run they name, the pins' DC levels name `make op`, gamma comes from a block run (1.2 to 1.4), and the model fits its polynomials and time constants with scipy.
      - README, datasheet and signoff/pending against the run named in each.
+
+5. Review of the resized core
+=============================
+
+The resized core was read by two reviewers, one on the circuit (X1 to X7) and one on what the configurations, pending list, faults, tests and documents claim (Y1 to Y8). The core's output topology was changed in answer. The table below gives each case with its fix, and the figures are those of the runs named in the voltage windows record and the design failures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - X1
+     - IIP3 of -3.08 dBm at tt, extracted. At -25 dBm a tone RFOUT and Y swing further than M3's, M4c's and M2's rooms.
+     - blocks the IIP3 row
+     - OUT's level was freed from the follower, which now reaches OUT through CC6 with its own sink, and RL and Lout return to vref. A lower Rf and a flatter response cut the swing at Y from 210 to 184 mV and at OUT from 188 to 165 mV at tt. The rooms still do not hold the peak, and six attempts on the new topology gave -2.19 to -3.46 dBm at tt (finding 38).
+     - Row twotone_iip3 at every corner, on the pending list with its figure. Voltage windows record, sections 2 and 4.
+   * - X2
+     - Transistor IIP2 of +2.5 dBm at tt, and the gain at 2.0 to 2.5 GHz above the band's.
+     - risks the IIP2 stretch row
+     - The response now falls below the band (the gain at 2.4 GHz is under the band's lowest at tt on the schematic), which lowers the blockers' swing. The square terms of the aux pair are not matched, and the follower's product is not cancelled.
+     - The ac bench prints gain_2g4_db, the model bench prints the transistors' IIP2 at 4.5 GHz at every corner, and the stretch row iip2 keeps its limit.
+   * - X3
+     - The cancellation ratio is centred on ff_cold, and I5 does not track I3.
+     - blocks the cancel row
+     - The follower's sink M6 mirrors MP5, a copy of the aux replica's PMOS, so I5 = I3 / 8.5 at every corner. Rf of 555 ohm lowers the ratio needed. The residual at 4.5 GHz is -11.3 dB (ff_cold) to -16.8 dB (tt) on the schematic (finding 41).
+     - Rows cancel, cancel_3g1 and cancel_5g8 at every corner.
+   * - X4
+     - The aux replica burns 1.3 mW to preset a gate.
+     - wastes power
+     - M3R and M4R are a 34th of M3 and M4 (1 and 2 fingers), 129 uA at tt against 1071 uA.
+     - `make op` (the replica's current), power row.
+   * - X5
+     - M4c caps V(OUT), keeps 31 mV over vdss at ff_hot and misses its gm test at every corner.
+     - risks linearity
+     - M4c's gate sits on a tap of vref's string, and V(OUT) is set by vref. Every RF device keeps at least 53 mV at every corner and at 1.14 V. M4c's gm with 100 mV more vds is still 0.926 to 0.949 of its value, under the 0.95 of the operating-point record, at every corner.
+     - `make op` (doc/op.md). The gm ratio stands on the pending list (op_gm).
+   * - X6
+     - RL is not the specification's rsil, and no file says why.
+     - departs from the specification
+     - RL is one rsil resistor of 50 ohm (2 um by 12 um). The replica that had needed rppd is gone, because OUT's level now comes from vref.
+     - Netlist and datasheet, section 1.
+   * - X7
+     - mu' has its minimum at the sweep's edge, and Lout's typed 40 fF puts its self-resonance at 8.9 GHz.
+     - risks stability
+     - The sp bench prints mu and mu' to 40 GHz (mu_min_40g, mu_prime_min_40g). Lout is now 3.5 nH, which with the same 40 fF resonates at 13.5 GHz. A two-tone run with the self-resonance put back at 8.9 GHz moved IIP3 by 0.07 dB (finding 42).
+     - Rows mu and mu_prime (0.1 to 20 GHz), the figures to 40 GHz, and the drawn Lout of the whole macro (pending lout_drawn).
+   * - Y1
+     - op_margin named ff_hot alone while the gm ratio missed at five corners.
+     - misleads
+     - op_margin left the list with every margin met. The gm ratio has its own pending item, which names every corner.
+     - signoff/pending against doc/op.md.
+   * - Y2
+     - The cancel item overstated its reach.
+     - misleads
+     - The item left the list, because the row is met at every corner on the new topology. The attempts are recorded with their figures (findings 29, 31 and 41).
+     - Row cancel.
+   * - Y3
+     - The twotone item cited a derivative-superposition stage that the architecture does not ask for, and hid the 2 dB lost by the resizing.
+     - misleads
+     - The item now says that the windows at OUT and Y are narrower than the swing, gives the attempts on the new topology and the figure before the resizing (-1.0 dBm at tt).
+     - signoff/pending, finding 38.
+   * - Y4
+     - Fault headers named no run, and model_pad edited a private copy in the model.
+     - misleads
+     - Each fault header names the `signoff sim` run that measured it on today's core. The model reads the pad, Lin, the DC block and the mixer load from the bench fixtures, so model_pad no longer exists. bias_crossed crosses the two bias inputs that the core still uses.
+     - tests/faults/, the README's fault table.
+   * - Y5
+     - The README's and datasheet's tables came from a run before the last change to the model and two-tone benches.
+     - misleads
+     - The tables are written from the sign-off run on the commit that lands, which they name.
+     - README and datasheet, section 5.
+   * - Y6
+     - lout_drawn did not say that gain_margin rests on the undrawn Lout.
+     - misleads
+     - The item says so.
+     - signoff/pending.
+   * - Y7
+     - The band-edge residual had neither a row nor a pending item.
+     - weakens a gate
+     - Rows cancel_3g1 and cancel_5g8, at most -6 dB at every corner.
+     - Those rows.
+   * - Y8
+     - The label "weaker product", crossings.py dropping a row line it cannot parse, a test that restated the code, a stale iip2 item and a plan cited by number.
+     - misleads
+     - The label reads "lower of the two intercepts", crossings.py fails on a status it cannot parse, the test compares with a worked value, the iip2 item carries figures of the new core, and the model cites the reference paper by title and section.
+     - tests/test_crossings.py, tests/test_model.py.
+
+6. Review of section 12
+=======================
+
+Section 12 of the architecture was read by one reviewer before it was built, by hand from the operating points. The table below gives the three faults found and the runs that show the chosen topology clear of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - Z1
+     - Removing M4c puts M4's Miller term back on X and takes S11 at ss_hot to about -5.5 dB.
+     - blocks s11
+     - M4c stays, with its gate on a divider tap instead of a replica, because the tap sits only about 50 mV above VSS.
+     - sp and ac benches at five corners: S11 at most -8.29 dB, band gain at least 11.16 dB at ss_hot on the schematic. Rows s11, gain and gain_margin.
+   * - Z2
+     - A lower V(X) through a wider M1 cannot pass the C_X bound.
+     - blocks s11
+     - Y's room comes from less swing at Y (Rf of 555 ohm) and one more finger on M1 (19), which lowers V(X) by 7 to 9 mV for 0.1 dB of gain.
+     - `make op`: M1 at least 401 mV and M2 at least 58 mV at every corner and at 1.14 V.
+   * - Z3
+     - A follower whose source is OUT cannot give OUT its room at ss_cold.
+     - blocks linearity
+     - The follower is AC-coupled with its own sink, and RL and Lout return to vref. The servo's tail was cut for the higher DC impedance at OUT. vref needs no fast-charge, because its string and 2.5 pF settle within about 4 ns. V(OUT) is 0.355 V at ss_cold, under the 0.42 V of section 12.1, because vref is a fixed fraction of VDDA.
+     - Servo rows at five corners, `make op`, wake rows at every corner.

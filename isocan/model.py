@@ -3,8 +3,9 @@
 # ----------------------------------------------------------------------------
 # Equations follow "A Wideband Low-Noise Amplifier with Complementary
 # Transistors" (section 3), extended where ISOCAN departs from it: cascoded aux
-# pair, a follower whose output admittance loads OUT, a pole at Y, the
-# off-chip Lin and pad, and the mixer load.
+# pair, a follower AC-coupled to OUT with its own sink, a pole at Y, the gate
+# charge at X, the load returned to a decoupled reference, the off-chip Lin
+# and pad, and the mixer load.
 
 from dataclasses import dataclass, field
 from itertools import combinations
@@ -14,20 +15,20 @@ import numpy as np
 from scipy import linalg, stats
 
 from .checks import MeasurementError
-from .rf import BOLTZMANN, KELVIN_OFFSET, MIXER_C, MIXER_R, T0, Z0
+from .fixtures import LIN, LIN_RESISTANCE, MIXER_BLOCK, MIXER_C, MIXER_R, PAD, SOURCE_BLOCK
+from .rf import BOLTZMANN, KELVIN_OFFSET, T0, Z0
 
 # ============================================================================
 # Application circuit
 # ============================================================================
-DC_BLOCK    = 10e-12            # F, source side and mixer side
-LIN         = 1.2e-9            # H, off-chip series inductor
-LIN_Q       = 15                # at 4.5 GHz
-PAD         = 100e-15           # F
+# Source and mixer networks are those of benches/fixtures.sp.
 Q_FREQUENCY = 4.5e9             # Hz
+LIN_Q       = 2 * np.pi * Q_FREQUENCY * LIN / LIN_RESISTANCE
 
 # Block nodes, in the order of every matrix below
-X, Y, OUT, LOUT = range(4)
-NODES = ("x", "y", "out", "lout")
+X, Y, OUT, S5, LOUT, VREF = range(6)
+NODES = ("x", "y", "out", "s5", "lout", "vref")
+NODE_COUNT = len(NODES)
 
 # Channel noise factor where no block run gives one
 GAMMA = 1.0
@@ -47,7 +48,8 @@ class Path:
     current = sum of c[j, k] u^j w^k about the operating point, with u the
     path's control voltage (X for the input and aux paths, M5's gate for the
     follower) and w the voltage at the node that the path drives (Y for the
-    input path, OUT for the others). Path(c1, c2, c3) is the series in u alone.
+    input path, OUT for the aux path, S5 for the follower and its sink).
+    Path(c1, c2, c3) is the series in u alone.
     """
 
     def __init__(self, c1=0.0, c2=0.0, c3=0.0, coefficients=None):
@@ -81,12 +83,16 @@ class Path:
 
 @dataclass
 class Core:
-    """Small-signal block of isocan_lna at X, Y, OUT and LOUT.
+    """Small-signal block of isocan_lna at X, Y, OUT, S5, LOUT and VREF.
 
     conductance and capacitance are the block's nodal matrices (Y = G + jwC),
     measured at one frequency well below the band. follower_gate maps the node
     voltages to M5's gate voltage through CC5. Each path has a current and a
-    charge, both power series in the path's (u, w).
+    charge, both power series in the path's (u, w). The gates at X hold
+    charge alone, over X and Y for the input stage's and over X and OUT for
+    the aux pair's. M6 sinks the follower's current at S5, so its noise lands
+    there with M5's, and gamma_follower is the noise at S5 over 4kT gm5, the
+    sink's share included.
     """
 
     conductance: np.ndarray
@@ -99,29 +105,34 @@ class Core:
     input_charge: Path = field(default_factory=Path)
     aux_charge: Path = field(default_factory=Path)
     follower_charge: Path = field(default_factory=Path)
+    input_gate_charge: Path = field(default_factory=Path)
+    aux_gate_charge: Path = field(default_factory=Path)
     gamma_input: float = GAMMA
     gamma_output: float = GAMMA
+    gamma_follower: float = GAMMA
     paths: dict = field(init=False)
     charges: dict = field(init=False)
 
     def __post_init__(self):
         for name in ("conductance", "capacitance"):
             matrix = np.asarray(getattr(self, name), dtype=float)
-            if matrix.shape != (4, 4) or not np.all(np.isfinite(matrix)):
-                raise MeasurementError(f"{name}: expected a finite 4 x 4 matrix")
+            if matrix.shape != (NODE_COUNT, NODE_COUNT) or not np.all(np.isfinite(matrix)):
+                raise MeasurementError(f"{name}: expected a finite {NODE_COUNT} x {NODE_COUNT} matrix")
             setattr(self, name, matrix)
         gate = np.asarray(self.follower_gate, dtype=complex)
-        if gate.shape != (4,) or not np.all(np.isfinite(gate)):
-            raise MeasurementError("follower_gate: expected four finite entries")
+        if gate.shape != (NODE_COUNT,) or not np.all(np.isfinite(gate)):
+            raise MeasurementError(f"follower_gate: expected {NODE_COUNT} finite entries")
         self.follower_gate = gate
-        for path in (self.input_path, self.aux_path, self.follower_path,
-                     self.input_charge, self.aux_charge, self.follower_charge):
+        for path in (self.input_path, self.aux_path, self.follower_path, self.input_charge, self.aux_charge,
+                     self.follower_charge, self.input_gate_charge, self.aux_gate_charge):
             if not np.all(np.isfinite(path.coefficients)):
                 raise MeasurementError("path coefficients must be finite")
-        self.paths = {"input": self.input_path, "aux": self.aux_path, "follower": self.follower_path}
-        self.charges = {"input": self.input_charge, "aux": self.aux_charge, "follower": self.follower_charge}
+        self.paths = {"input": self.input_path, "aux": self.aux_path, "follower": self.follower_path,
+                      "input_gate": Path(), "aux_gate": Path()}
+        self.charges = {"input": self.input_charge, "aux": self.aux_charge, "follower": self.follower_charge,
+                        "input_gate": self.input_gate_charge, "aux_gate": self.aux_gate_charge}
 
-    # Named parameters of section 1
+    # Named small-signal parameters
     @property
     def rf(self):
         return -1 / self.conductance[X, Y]
@@ -148,8 +159,18 @@ class Core:
 
     @property
     def g_out(self):
-        """Conductance at OUT with RL taken out: gm5 + gmb5 + gds5 + gds_aux."""
+        """Conductance at OUT with RL taken out: gds of the aux pair and the servo's sense."""
         return self.conductance[OUT, OUT] - 1 / self.rl
+
+    @property
+    def g_s5(self):
+        """Conductance at S5: gm5 + gmb5 + gds5 + gds6."""
+        return self.conductance[S5, S5]
+
+    @property
+    def c_couple(self):
+        """CC6A and CC6B from S5 to OUT."""
+        return -self.capacitance[OUT, S5]
 
     @property
     def c_x(self):
@@ -181,7 +202,7 @@ class Inductor:
 
 
 # ============================================================================
-# Section 1 in closed form
+# Input stage and core gain in closed form
 # ============================================================================
 
 def stage_gain(gm_in, rf, ro):
@@ -194,41 +215,59 @@ def input_resistance(gm_in, rf, ro):
     return (rf + ro) / (1 + gm_in * ro)
 
 
-def core_gain(gm5, a1, gm_aux, y_out):
-    """v_OUT / v_X = -(gm5 |A1| + gm3 + gm4) / Y_OUT."""
-    return -(gm5 * abs(a1) + gm_aux) / y_out
+def follower_share(g_s5, coupling, frequency):
+    """k = jwCc / (g_S5 + jwCc), the part of the follower's current that
+    reaches OUT through the coupling capacitance, the rest being lost in g_S5."""
+    admittance = 2j * np.pi * frequency * coupling
+    return admittance / (g_s5 + admittance)
+
+
+def core_gain(gm5, a1, gm_aux, y_out, share=1.0):
+    """v_OUT / v_X = -(k gm5 |A1| + gm3 + gm4) / Y_OUT.
+
+    Y_OUT holds the follower's source admittance g_S5 in series with Cc.
+    """
+    return -(share * gm5 * abs(a1) + gm_aux) / y_out
 
 
 # ============================================================================
 # Input network and load
 # ============================================================================
 
-def lin_resistance(inductance=LIN, quality=LIN_Q):
-    return 2 * np.pi * Q_FREQUENCY * inductance / quality
+def lin_resistance():
+    return LIN_RESISTANCE
 
 
 def source_impedance(frequency):
     """Source, DC block, Lin and its loss, in series up to the pad."""
     omega = 2 * np.pi * frequency
-    return Z0 + 1 / (1j * omega * DC_BLOCK) + 1j * omega * LIN + lin_resistance()
+    return Z0 + 1 / (1j * omega * SOURCE_BLOCK) + 1j * omega * LIN + lin_resistance()
 
 
 def mixer_admittance(frequency):
     omega = 2 * np.pi * frequency
     inside = 1 / MIXER_R + 1j * omega * MIXER_C
-    return 1 / (1 / (1j * omega * DC_BLOCK) + 1 / inside)
+    return 1 / (1 / (1j * omega * MIXER_BLOCK) + 1 / inside)
 
 
 # ============================================================================
 # Nodal solution
 # ============================================================================
 
+def add_branch(matrix, first, second, admittance):
+    """Stamp a two-terminal admittance between two nodes."""
+    matrix[first, first] += admittance
+    matrix[second, second] += admittance
+    matrix[first, second] -= admittance
+    matrix[second, first] -= admittance
+
+
 def loaded_admittance(core, inductor, frequency):
-    """Block matrix with pad and source at X, mixer at OUT and Lout at LOUT."""
+    """Block matrix with pad and source at X, mixer at OUT and Lout from LOUT to VREF."""
     matrix = core.admittance(frequency).astype(complex)
     matrix[X, X] += 2j * np.pi * frequency * PAD + 1 / source_impedance(frequency)
     matrix[OUT, OUT] += mixer_admittance(frequency)
-    matrix[LOUT, LOUT] += inductor.admittance(frequency)
+    add_branch(matrix, LOUT, VREF, inductor.admittance(frequency))
     return matrix
 
 
@@ -240,7 +279,7 @@ def transfer(core, inductor, frequency):
     source at rest.
     """
     impedance = np.linalg.inv(loaded_admittance(core, inductor, frequency))
-    drive = np.zeros(4, dtype=complex)
+    drive = np.zeros(NODE_COUNT, dtype=complex)
     drive[X] = 1 / source_impedance(frequency)
     return impedance @ drive, impedance
 
@@ -256,9 +295,9 @@ def two_port(core, inductor, frequencies):
     result = []
     for frequency in frequencies:
         matrix = core.admittance(frequency).astype(complex)
-        matrix[LOUT, LOUT] += inductor.admittance(frequency)
+        add_branch(matrix, LOUT, VREF, inductor.admittance(frequency))
         kept = [X, OUT]
-        inner = [Y, LOUT]
+        inner = [node for node in range(NODE_COUNT) if node not in kept]
         reduced = (matrix[np.ix_(kept, kept)]
                    - matrix[np.ix_(kept, inner)] @ np.linalg.solve(matrix[np.ix_(inner, inner)],
                                                                   matrix[np.ix_(inner, kept)]))
@@ -274,19 +313,22 @@ def noise_sources(core, inductor, frequency, gamma=None):
     """Current noise densities (A^2/Hz) as (node vector, density) pairs.
 
     The paper's equation (2) counts the channel noise of the input, aux and
-    follower devices, Rf and RL. ISOCAN adds the losses of Lin, Lout and the
-    mixer load, each passive one-port as 4kT Re(Y) across its terminals. The
-    devices at Y take the core's gamma_input and those at OUT its
-    gamma_output, unless one gamma is given for all.
+    follower devices, Rf and RL. ISOCAN adds the follower's sink, the
+    reference string under Lout, and the losses of Lin, Lout and the mixer
+    load, each passive one-port as 4kT Re(Y) across its terminals. The
+    devices at Y, OUT and S5 take the core's gamma_input, gamma_output and
+    gamma_follower, unless one gamma is given for all, which leaves the sink
+    out.
     """
     temperature = kelvin(core.temperature)
     four_kt = 4 * BOLTZMANN * temperature
     at_input = core.gamma_input if gamma is None else gamma
     at_output = core.gamma_output if gamma is None else gamma
+    at_follower = core.gamma_follower if gamma is None else gamma
     sources = []
 
     def across(first, second, density):
-        vector = np.zeros(4, dtype=complex)
+        vector = np.zeros(NODE_COUNT, dtype=complex)
         vector[first] = 1
         if second is not None:
             vector[second] = -1
@@ -295,9 +337,10 @@ def noise_sources(core, inductor, frequency, gamma=None):
     across(X, Y, four_kt / core.rf)
     across(Y, None, four_kt * at_input * core.gm_in)
     across(OUT, None, four_kt * at_output * core.gm_aux)
-    across(OUT, None, four_kt * at_output * core.gm5)
+    across(S5, None, four_kt * at_follower * core.gm5)
     across(OUT, LOUT, four_kt / core.rl)
-    across(LOUT, None, four_kt * inductor.admittance(frequency).real)
+    across(LOUT, VREF, four_kt * inductor.admittance(frequency).real)
+    across(VREF, None, four_kt * core.conductance[VREF, VREF])
     across(OUT, None, four_kt * mixer_admittance(frequency).real)
 
     # Lin's loss sits in series with the source, so it enters as a Norton
@@ -338,7 +381,7 @@ def channel_gamma(density, temperature, resistive, transconductance):
 # Nonlinearity
 # ============================================================================
 
-PATH_NODE = {"input": Y, "aux": OUT, "follower": OUT}
+PATH_NODE = {"input": Y, "aux": OUT, "follower": S5, "input_gate": X, "aux_gate": X}
 
 
 def controls(core, voltages):
@@ -346,7 +389,9 @@ def controls(core, voltages):
     gate = core.follower_gate @ voltages
     return {"input": (voltages[X], voltages[Y]),
             "aux": (voltages[X], voltages[OUT]),
-            "follower": (gate, voltages[OUT])}
+            "follower": (gate, voltages[S5]),
+            "input_gate": (voltages[X], voltages[Y]),
+            "aux_gate": (voltages[X], voltages[OUT])}
 
 
 def symmetric_form(path, arguments):
@@ -378,7 +423,7 @@ def response(core, inductor, frequency, currents):
     as every admittance of the network is a function of j omega.
     """
     _, impedance = transfer(core, inductor, frequency)
-    drive = np.zeros(4, dtype=complex)
+    drive = np.zeros(NODE_COUNT, dtype=complex)
     for name, current in currents.items():
         drive[PATH_NODE[name]] -= current
     return impedance @ drive

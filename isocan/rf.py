@@ -4,6 +4,7 @@
 
 import numpy as np
 
+from . import fixtures
 from .checks import MeasurementError, finite, matched, real, scale
 
 # ============================================================================
@@ -21,8 +22,9 @@ BELOW_BAND      = 2.4e9             # Hz
 STABILITY_BAND  = (0.1e9, 20e9)     # Hz
 STABILITY_40G   = (0.1e9, 40e9)     # Hz, printed only
 
-MIXER_C         = 200e-15           # F
-MIXER_R         = 1e3               # ohm
+# mixer input, as the bench fixtures load the macro
+MIXER_C         = fixtures.MIXER_C
+MIXER_R         = fixtures.MIXER_R
 
 # ngspice prints nine digits, so values that should meet (a sweep end and a
 # band edge, a noise density and the source noise) may miss by this much.

@@ -16,38 +16,42 @@ load isocan_lna
 
 #      name       type   w      l      fingers
 set mos_table {
-       M1         nmos   2      0.13   18
+       M1         nmos   2      0.13   19
        M3         nmos   2      0.13   34
-       M3R        nmos   2      0.13   8
+       M3R        nmos   2      0.13   1
        M5         nmos   2      0.13   22
-       M5R        nmos   2      0.13   4
+       M6         nmos   2      0.5    15
+       M6R        nmos   2      0.5    2
        MSLA       nmos   2      2      2
        MSLB       nmos   2      2      2
        MSF        nmos   2      0.13   2
+       MRF        nmos   2      0.13   4
+       MRS        nmos   1      0.13   1
        INVEN_N    nmos   1      0.13   1
        INVFC_N    nmos   1      0.13   1
        SPD_Y      nmos   1      0.13   1
        SPD_XR     nmos   1      0.13   1
-       SPD_G5     nmos   1      0.13   1
-       SPD_B5     nmos   1      0.13   1
+       SPD_N6     nmos   1      0.13   1
        SFC_2N     nmos   1      0.13   1
-       SFC_4N     nmos   1      0.13   1
-       SFC_SN     nmos   1      0.13   1
+       SFC_4N     nmos   2      0.13   1
+       SFC_SN     nmos   2      0.13   4
        SFC_5N     nmos   1      0.13   1
        M2         pmos   2      0.13   34
        MD2        pmos   2      0.13   1
        M4         pmos   2      0.13   68
-       M4R        pmos   2      0.13   14
-       M4C        pmos   2      0.13   70
+       M4R        pmos   2      0.13   2
+       M4CR       pmos   2      0.13   4
+       MP5        pmos   2      0.13   1
+       M4C        pmos   2      0.13   100
        MSA        pmos   2      1      8
        MSB        pmos   2      1      8
-       MST        pmos   2      2      2
+       MST        pmos   2      8      1
        MSPB       pmos   2      2      8
        INVEN_P    pmos   2      0.13   1
        INVFC_P    pmos   2      0.13   1
        SFC_2P     pmos   2      0.13   1
-       SFC_4P     pmos   2      0.13   1
-       SFC_SP     pmos   2      0.13   1
+       SFC_4P     pmos   2      0.13   2
+       SFC_SP     pmos   2      0.13   8
        SFC_5P     pmos   2      0.13   1
        SPD_D2     pmos   1      0.13   1
        SPD_G2     pmos   1      0.13   1
@@ -61,19 +65,21 @@ set mos_table {
 # Rf is drawn as two equal bars in series, so both of its ends face M1
 #      name       kind   w      l      units
 set res_table {
-       RF         rsil   1      111    2
+       RF         rsil   1      78     2
        RB2        rppd   0.5    38     1
        RB4        rppd   0.5    38     1
        RR         rppd   0.5    38     1
        RS         rppd   0.5    38     1
        RPB        rppd   0.5    38     1
        RB5        rppd   0.5    38     1
-       RLA        rppd   1      0.5    1
-       RLB        rhigh  1      1.6    1
+       RL         rsil   2      12     1
+       RA         rppd   5      108    2
+       RB         rppd   5      41.4   1
+       RC         rppd   5      5.2    1
+       RSA        rppd   0.5    108    2
+       RSB        rppd   0.5    41.4   1
+       RSC        rppd   0.5    5.2    1
 }
-set rl_units     4
-set rlr_series   1
-set rlr_parallel 2
 
 # A capacitor of several plates is drawn as that many equal plates, numbered
 # from 1 as in the schematic.
@@ -85,6 +91,12 @@ set cap_table {
        CS         7      7      1
        CSV        29     29     3
        CC5        22     22     1
+       CC6A       29     29     1
+       CC6B       29     29     1
+       CG4C       22     22     1
+       CRS        10     10     1
+       CRA        29     29     1
+       CRB        29     29     1
 }
 
 foreach {name type width length fingers} $mos_table {
@@ -175,6 +187,10 @@ proc port_label {name layer x y} {
     label $name c $layer
     port make
 }
+proc net_label {name layer x y} {
+    box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
+    label $name c $layer
+}
 
 # ============================================================================
 # Generators
@@ -202,10 +218,11 @@ proc mos {name kind x yc {fingers 0} {full 0}} {
     set active [expr {$nf * $pitch + 0.3}]
     box 0 0 0 0
     # Long gates bring the generator's gate bus within 0.15 um of the contact
-    # columns, so those columns are cut back. On multi-finger devices the
-    # source Metal2 keeps to the upper half and the drain Metal2 to the lower,
-    # which halves their coupling.
-    if {$l > 0.5} {
+    # columns, so those columns are cut back, as are a dummy's full columns
+    # from 0.5 um. On multi-finger devices the source Metal2 keeps to the
+    # upper half and the drain Metal2 to the lower, which halves their
+    # coupling.
+    if {$l > 0.5 || ($l >= 0.5 && $full)} {
         lassign {70 70} source drain
     } elseif {$nf > 1 && !$full} {
         lassign {+40 -40} source drain
@@ -322,20 +339,22 @@ proc pads {name} {
     rect m3   [expr {$xd - 0.1}] [expr {$yc - 0.32}] [expr {$xd + 0.25}] [expr {$yc + 0.12}]
 }
 
-# a device in two halves with its replica or diode between them
-proc split_around {name replica x yc} {
+# a device in two halves with its replicas or diode between them
+proc split_around {name middle x yc} {
     global gap
     set half [expr {[fingers $name] / 2}]
     set x [mos ${name}A $name $x $yc $half]
-    set x [mos $replica $replica [expr {$x + $gap}] $yc]
+    foreach replica $middle {
+        set x [mos $replica $replica [expr {$x + $gap}] $yc]
+    }
     return [mos ${name}B $name [expr {$x + $gap}] $yc [expr {[fingers $name] - $half}]]
 }
 
 # A dummy has every column on its top band, and its gate rises to the band
 # on Metal4, so lines at the other levels may cross it.
-proc dummy {name type x yc} {
+proc dummy {name type x yc {l 0.13}} {
     global spec
-    set spec($name) [list $type 2 0.13 2]
+    set spec($name) [list $type 2 $l 2]
     set x1 [mos $name $name $x $yc 0 1]
     set y [expr {$yc + 0.5}]
     hwire m3 $y [col $name 0] [col $name 2]
@@ -348,6 +367,17 @@ proc dummy {name type x yc} {
     cut $xg $yg 3
     cut $xg $y 3
     return $x1
+}
+
+# Single-finger replica with its gate taken beside its drain: the bottom
+# gate pad is carried past the drain column, so the gate and drain risers
+# keep a full Metal4 space.
+proc side_gate {name} {
+    set yg [gate_y $name -1]
+    set xg [expr {[col $name 1] + 0.2}]
+    rect m2 [col $name 0] [expr {$yg - 0.145}] [expr {$xg + 0.25}] [expr {$yg + 0.145}]
+    gate_pad $name $xg -1
+    return $xg
 }
 
 proc resistor {name kind w l x yc} {
@@ -529,26 +559,47 @@ proc draw_tracks {} {
 # ============================================================================
 # Floorplan
 # ============================================================================
-# Rows bottom up: switches and follower (N2), input and aux NMOS (N1), the
-# cascode (Pa), input and aux PMOS (Pb), servo PMOS (Pc) and the PMOS
-# switches (Pd). CC5, RB5 and RR hang under the follower row, RPB stands left
-# of the bus, Rf between the bus and M1, and the other capacitors form a row
-# on top with RB2 and RB4 under them. The CSV plates past the first one hang
-# in a column under it, right of RS. Y, X and the four gate nets keep off
-# the bus.
+# Rows bottom up: switches, footers, follower and its sink (N2), input and
+# aux NMOS (N1), the cascode (Pa), input and aux PMOS (Pb), servo PMOS (Pc)
+# and the PMOS switches (Pd). CC5, RB5, RR and the CC6 plates hang under the
+# N2 row. RPB and both dividers stand in a field left of the bus, with CRA
+# under it and CRB over it, and Rf stands between the bus and M1. The other
+# capacitors form a row on top, CG4C over the bus and RB2 and RB4 under CC2
+# and CC4. The CSV plates past the first one hang in a column under it, right
+# of RS. Y, X and the four gate nets keep off the bus.
 
-# bias resistors in a field left of the bus, with the nets of their ends
-#             name   bottom  top
+# Bias resistors in a field left of the bus, with the nets of their ends.
+# The two dividers stand side by side in one orientation, string B left of
+# string A, each long arm drawn as equal units in series, so both strings
+# divide alike.
+#             name   resistor  bottom  top
 set field {
-              RPB    pb      pcas
+              RPB    RPB       pb      pcas
+              RA1    RA        ra      vdda
+              RA2    RA        ra      vref
+              RB     RB        g4c     vref
+              RC     RC        g4c     rfoot
+              RSA1   RSA       rsa     vdda
+              RSA2   RSA       rsa     vrs
+              RSB    RSB       rsm     vrs
+              RSC    RSC       rsm     rsf
 }
-set field_pitch 2.0
-set field_right [expr {1.0 + $field_pitch * ([llength $field] / 3 - 1) + 1.4}]
+set edge 0.75
+foreach {name resistor bottom upper} $field {
+    lassign $rspec($resistor) kind w l units
+    set unit_count($resistor) [expr {[info exists unit_count($resistor)] ? $unit_count($resistor) + 1 : 1}]
+    set field_x($name) [expr {$edge + $w / 2.0}]
+    set edge [expr {$field_x($name) + $w / 2.0 + 1.5}]
+}
+foreach {resistor count} [array get unit_count] {
+    require {$count == [lindex $rspec($resistor) 3]} "$resistor is drawn as $count units"
+}
+set field_right [expr {$edge - 0.35}]
 
 set gap      0.42
 set bus_x    [expr {$field_right + 1.0}]
 
-set spine_nets {vss xr d2 pcas pb g4s sen vdda b4 oa outr en enb fc fcb}
+set spine_nets {vss xr d2 pcas pb g4s sen vdda b4 oa vrs en enb fc fcb g4c vref n6 rfoot rsf}
 set k 0
 foreach net $spine_nets {
     set spine($net) [expr {$bus_x + 0.6 * $k}]
@@ -563,19 +614,19 @@ set stack_x  [expr {$x_rf2 + 2.5}]
 set group_x  [expr {$stack_x + 0.75}]
 
 # channels, each a list of tracks from the bottom, and the row centres
-set top [channel C0 1.0 {g5 - vdd5 lout enb fcb xr b5}]
+set top [channel C0 1.0 {g5 - s5 vdd5 lout enb fcb xr vdda n6 rfoot rsf}]
 set yc_n2 [expr {$top + 2.7}]
-set top [channel C1 [expr {$yc_n2 + 2.05}] {vss en fc enb fcb vdda outr - rfout - xr b4 oa g4s}]
+set top [channel C1 [expr {$yc_n2 + 2.05}] {vss en fc enb fcb vdda - - rfout - xr b4 oa g4s}]
 set yc_n1 [expr {$top + 2.0}]
-channel C2 [expr {$yc_n1 + 3.0}] {en}
+channel C2 [expr {$yc_n1 + 3.0}] {en g4c}
 set yc_pa [expr {$yc_n1 + 6.0}]
-set top [channel C3 [expr {$yc_pa + 1.7}] {a4 d2 b4}]
-set yc_pb [expr {max($top + 1.7, $yc_pa + 5.0)}]
+set top [channel C3 [expr {$yc_pa + 1.7}] {a4 d2 b4 n6 g4c}]
+set yc_pb [expr {max($top + 1.9, $yc_pa + 5.0)}]
 set top [channel C4 [expr {$yc_pb + 2.05}] {vdda vdd4 oa g4s tail pcas}]
 set yc_pc [expr {$top + 1.7}]
-set top [channel C5 [expr {$yc_pc + 1.7}] {sen outr pb enb fcb - g2 - d2 - g4 - b4 g4s pcas}]
+set top [channel C5 [expr {$yc_pc + 1.7}] {sen vrs pb enb fcb - g2 - d2 - g4 - b4 g4s pcas}]
 set yc_pd [expr {$top + 2.7}]
-set top [channel C6 [expr {$yc_pd + 1.7}] {en fc fcb d2 g4s xr sen vss}]
+set top [channel C6 [expr {$yc_pd + 1.7}] {en fc fcb d2 g4s xr sen vss vrs}]
 set cap_y [expr {$top + 2.0}]
 
 # ============================================================================
@@ -587,17 +638,17 @@ set pins {
     SFC_2N   d2      g2     fc
     SFC_4N   b4      g4     fc
     SFC_SN   b4      g4s    fc
-    SFC_5N   b5      g5     fc
+    SFC_5N   vdda    g5     fc
     SPD_Y    vss     y      enb
     SPD_XR   vss     xr     enb
-    SPD_G5   vss     g5     enb
-    SPD_B5   vss     b5     enb
+    SPD_N6   vss     n6     enb
     INVEN_N  vss     enb    en
     INVFC_N  vss     fcb    fc
+    MRS      vss     rsf    en
     SFC_2P   d2      g2     fcb
     SFC_4P   b4      g4     fcb
     SFC_SP   b4      g4s    fcb
-    SFC_5P   b5      g5     fcb
+    SFC_5P   vdda    g5     fcb
     SPD_D2   vdda    d2     en
     SPD_G2   vdda    g2     en
     SPD_B4   vdda    b4     en
@@ -612,6 +663,18 @@ foreach {name source drain gate} $pins {
     set pin($name) [list $source $drain $gate]
 }
 
+# Multi-finger switch: the source band joins the even columns and the drain
+# band spans the odd ones only, which keeps a gate net's drain short.
+proc switch_bands {name} {
+    set nf [last $name]
+    set odd [expr {$nf - 1 + $nf % 2}]
+    hwire m3 [source_y $name] [col $name 0] [col $name [expr {$nf - $nf % 2}]]
+    hwire m3 [drain_y $name] [expr {[col $name 1] - 0.2}] [expr {[col $name $odd] + 0.2}]
+    for {set k 0} {$k <= $nf} {incr k} {
+        cut [col $name $k] [expr {$k % 2 == 0 ? [source_y $name] : [drain_y $name]}] 2
+    }
+}
+
 # A row of switches, source and drain hooked below, gate above. A dash
 # leaves room for a riser, and Y is routed on its own.
 proc switches {names x yc below above strip rail} {
@@ -622,15 +685,23 @@ proc switches {names x yc below above strip rail} {
             continue
         }
         set x [expr {[mos $name $name $x $yc] + $gap + 0.3}]
-        pads $name
+        if {[last $name] > 1} {
+            switch_bands $name
+            set ys [source_y $name]
+            set yd [drain_y $name]
+        } else {
+            pads $name
+            set ys [expr {$yc + 0.13}]
+            set yd [expr {$yc - 0.13}]
+        }
         lassign $pin($name) source drain gate
         if {$source eq $rail} {
-            tie [col $name 0] [expr {$yc + 0.13}] $strip
+            tie [col $name 0] $ys $strip
         } else {
-            hook $source [col $name 0] [expr {$yc + 0.13}] $below
+            hook $source [col $name 0] $ys $below
         }
         if {$drain ne "y"} {
-            hook $drain [col $name 1] [expr {$yc - 0.13}] $below
+            hook $drain [col $name 1] $yd $below
         }
         set xg [expr {([col $name 0] + [col $name 1]) / 2.0}]
         gate_pad $name $xg 1
@@ -640,16 +711,28 @@ proc switches {names x yc below above strip rail} {
 }
 
 # ============================================================================
-# N2: switches, follower and load
+# N2: switches, footers, follower and its sink
 # ============================================================================
 
-set small_n {SPD_XR SPD_Y - SPD_B5 INVEN_N INVFC_N SFC_5N SPD_G5}
+set small_n {SPD_XR SPD_Y - SPD_N6 INVEN_N INVFC_N SFC_5N MRS}
 set strip_n2 [expr {$yc_n2 - 2.05}]
 set x [switches $small_n $group_x $yc_n2 C0 C1 $strip_n2 vss]
-set n2_split $x
+
+# string B footer, drains hooked below, sources tied to the strip
+set x [mos MRF MRF $x $yc_n2]
+bands MRF
+foreach k {1 3} {
+    hook rfoot [col MRF $k] [drain_y MRF] C0
+}
+foreach k {0 4} {
+    tie [col MRF $k] [source_y MRF] $strip_n2
+}
+gate_pad MRF [col MRF 2] 1
+hook en [col MRF 2] [gate_y MRF 1] C1
+set n2_split [expr {$x + $gap + 0.3}]
 
 # g5's PMOS switch in its own well beside the NMOS ones
-set x [expr {$x + 2.6}]
+set x [expr {$n2_split + 2.6}]
 set isl_left $x
 set x [switches {SFC_5P} $x $yc_n2 C0 C1 $strip_n2 vdda]
 set isl_right [expr {$x - $gap - 0.3}]
@@ -660,11 +743,11 @@ hook vdda [expr {$isl_right + 0.75}] [expr {$yc_n2 + 1.0}] C1
 set x [expr {$isl_right + 2.6}]
 
 # ----------------------------------------------------------------------------
-# Follower with its replica between the halves
+# Follower
 # ----------------------------------------------------------------------------
 set m5_left $x
 set x [dummy DN5L nmos $x $yc_n2]
-set x [split_around M5 M5R [expr {$x + $gap}] $yc_n2]
+set x [mos M5 M5 [expr {$x + $gap}] $yc_n2]
 set x [dummy DN5R nmos [expr {$x + $gap}] $yc_n2]
 set m5_right $x
 group_ring psc $group_x $n2_split $yc_n2
@@ -672,97 +755,56 @@ group_ring psc $m5_left $m5_right $yc_n2
 dummy_tie DN5L 0 [expr {$m5_left - 0.75}]
 dummy_tie DN5R 2 [expr {$m5_right + 0.75}]
 
-foreach name {M5A M5B} {
-    bands $name
-    for {set k 0} {$k <= [last $name]} {incr k 4} {
-        hook rfout [col $name $k] [source_y $name] C1
-    }
-    for {set k 1} {$k <= [last $name]} {incr k 4} {
-        hook vdd5 [col $name $k] [drain_y $name] C0
-    }
-    gate_pad $name [col $name 3] -1
-    hook g5 [col $name 3] [gate_y $name -1] C0
+bands M5
+for {set k 0} {$k <= [last M5]} {incr k 4} {
+    hook s5 [col M5 $k] [source_y M5] C0
 }
-bands M5R
-hook outr [col M5R 2] [source_y M5R] C1
-hook b5 [col M5R 1] [drain_y M5R] C0
-gate_pad M5R [col M5R 1] -1
-vwire m3 [col M5R 1] [gate_y M5R -1] [drain_y M5R]
+for {set k 1} {$k <= [last M5]} {incr k 4} {
+    hook vdd5 [col M5 $k] [drain_y M5] C0
+}
+for {set k 3} {$k < [last M5]} {incr k 8} {
+    gate_pad M5 [col M5 $k] -1
+    hook g5 [col M5 $k] [gate_y M5 -1] C0
+}
 
 # ----------------------------------------------------------------------------
-# RL and its replica
+# Follower sink with its mirror diode between the halves
 # ----------------------------------------------------------------------------
-# Every unit is the same rppd and rhigh pair, rppd on the left. The replica's
-# series units stand left of RL, its parallel units right of it.
-lassign $rspec(RLA) kind_a w_a l_a
-lassign $rspec(RLB) kind_b w_b l_b
-require {$rl_units >= 1 && $rlr_series >= 1 && $rlr_parallel >= 1} "RL and its replica need a unit each"
-set rl_x0 [expr {$m5_right + 2.25}]
-set rl_first $rlr_series
-set rl_final [expr {$rlr_series + $rl_units - 1}]
-set units    [expr {$rlr_series + $rl_units + $rlr_parallel}]
-for {set k 0} {$k < $units} {incr k} {
-    set xa [expr {$rl_x0 + 3.4 * $k}]
-    set xb [expr {$xa + 1.7}]
-    if {$k < $rl_first || $k > $rl_final} { set tag RLR } else { set tag RL }
-    resistor ${tag}A$k $kind_a $w_a $l_a $xa $yc_n2
-    resistor ${tag}B$k $kind_b $w_b $l_b $xb $yc_n2
-    set ya_top [res_end $kind_a $l_a $yc_n2 1]
-    set yb_top [res_end $kind_b $l_b $yc_n2 1]
-    hwire m2 $ya_top $xa $xb
-    vwire m2 $xb $ya_top $yb_top
-    set unit_a($k) [list $xa [res_end $kind_a $l_a $yc_n2 -1]]
-    set unit_b($k) [list $xb [res_end $kind_b $l_b $yc_n2 -1]]
-}
-set rl_right [expr {$rl_x0 + 3.4 * ($units - 1) + 1.7}]
-group_ring psc [expr {$rl_x0 - 0.75}] [expr {$rl_right + 0.75}] $yc_n2
+set l6 [lindex $spec(M6) 2]
+set m6_left [expr {$m5_right + 1.5}]
+set x [dummy DN6L nmos $m6_left $yc_n2 $l6]
+set x [split_around M6 {M6R} [expr {$x + $gap}] $yc_n2]
+set x [dummy DN6R nmos [expr {$x + $gap}] $yc_n2 $l6]
+set m6_right $x
+group_ring psc $m6_left $m6_right $yc_n2
+foreach name {M6A M6R M6B} { bands $name }
+band_to_strips [source_y M6A] [expr {$m6_left - 0.75}] [expr {$m6_right + 0.75}]
 
-# RL: rfout along the rppd ends, lout along the rhigh ends
-set y_rfout [lindex $unit_a($rl_first) 1]
-set y_lout  [lindex $unit_b($rl_first) 1]
-hwire m3 $y_rfout [lindex $unit_a($rl_first) 0] [lindex $unit_a($rl_final) 0]
-hwire m3 $y_lout  [lindex $unit_b($rl_first) 0] [lindex $unit_b($rl_final) 0]
-for {set k $rl_first} {$k <= $rl_final} {incr k} {
-    cut {*}$unit_a($k) 2
-    cut {*}$unit_b($k) 2
-}
-foreach k [list [expr {$rl_first + min(1, $rl_units - 1)}] [expr {$rl_first + max(0, $rl_units - 2)}]] {
-    set xh [expr {[lindex $unit_a($k) 0] + 0.85}]
-    hook rfout $xh $y_rfout C1
-    hook lout $xh $y_lout C0
+# n6 on one gate line, the diode's drain linked up to it
+set y_n6 [gate_line {M6A M6R M6B}]
+set xd [col M6R 1]
+gate_pad M6R $xd 1
+link $xd $y_n6 [drain_y M6R]
+hook n6 $xd [drain_y M6R] C0
+foreach name {M6A M6B} {
+    for {set k 1} {$k <= [last $name]} {incr k 2} {
+        hook s5 [col $name $k] [drain_y $name] C0
+    }
 }
 
-# replica series chain from outr, joined under the units on Metal2
-set y_rlr [expr {$yc_n2 - 1.6}]
-lassign $unit_a(0) xa ya
-via $xa $ya 2 0.4
-hook outr $xa $ya C1
-for {set k 1} {$k < $rlr_series} {incr k} {
-    lassign $unit_b([expr {$k - 1}]) xb yb
-    lassign $unit_a($k) xa ya
-    vwire m2 $xb $yb $y_rlr
-    hwire m2 $y_rlr $xb $xa
-    vwire m2 $xa $y_rlr $ya
-}
-
-# rlr2 across the array on Metal3 to the parallel units, whose rhigh ends
-# join on Metal3 and tie to the ring
-lassign $unit_b([expr {$rlr_series - 1}]) xb yb
-vwire m2 $xb $yb $y_rlr
-via $xb $y_rlr 2
-for {set k [expr {$rl_final + 1}]} {$k < $units} {incr k} {
-    lassign $unit_a($k) xc yc_c
-    vwire m2 $xc $yc_c $y_rlr
-    via $xc $y_rlr 2
-    cut {*}$unit_b($k) 2
-}
-hwire m3 $y_rlr $xb $xc
-set y_vss [lindex $unit_b($rl_final) 1]
-hwire m3 $y_vss [lindex $unit_b([expr {$rl_final + 1}]) 0] [lindex $unit_b([expr {$units - 1}]) 0]
-lassign $unit_b([expr {$units - 1}]) xd yd
-via $xd $yd 2 0.4
-tie $xd $yd [expr {$yc_n2 - 2.05}]
-set right_edge [expr {$rl_right + 2.0}]
+# ----------------------------------------------------------------------------
+# RL, its head on the OUT track
+# ----------------------------------------------------------------------------
+lassign $rspec(RL) kind w l
+set x_rl [expr {$m6_right + 3.0}]
+set y_rl [expr {$track(C1,rfout) - $l / 2.0 - 0.2}]
+resistor RL $kind $w $l $x_rl $y_rl
+via $x_rl $track(C1,rfout) 2 0.4
+extend C1,rfout $x_rl
+set y_lout [res_end $kind $l $y_rl -1]
+via $x_rl $y_lout 2 0.4
+hook lout $x_rl $y_lout C0
+set right_edge [expr {$x_rl + 2.0}]
 
 # ============================================================================
 # N1: input and aux NMOS side by side, aux replica between the M3 halves
@@ -770,7 +812,7 @@ set right_edge [expr {$rl_right + 2.0}]
 
 set x [dummy DN1L nmos $group_x $yc_n1]
 set x [mos M1 M1 [expr {$x + $gap}] $yc_n1]
-set x [split_around M3 M3R [expr {$x + $gap}] $yc_n1]
+set x [split_around M3 {M3R} [expr {$x + $gap}] $yc_n1]
 set x [dummy DN1R nmos [expr {$x + $gap}] $yc_n1]
 set n1_right $x
 group_ring psc $group_x $n1_right $yc_n1
@@ -787,9 +829,8 @@ set y_x [gate_y M1 1]
 hwire m3 $y_x [col M1 0] [col M3B [last M3B]]
 
 # aux replica gate and drain
-gate_pad M3R [col M3R 4] -1
-hook xr [col M3R 4] [gate_y M3R -1] C1
-hook b4 [col M3R 1] [drain_y M3R] C1
+hook xr [side_gate M3R] [gate_y M3R -1] C1
+hook b4 [col M3R 0] [drain_y M3R] C1
 
 # OUT: M3 drains down to the follower track
 foreach name {M3A M3B} {
@@ -846,7 +887,6 @@ dummy_tie DPAR 2 [expr {$pa_right + 0.75}]
 bands M4C
 
 # OUT up from the M3 drains, on drain columns clear of the M3 hooks
-set strip_s2 [expr {$yc_n1 + 2.05}]
 set previous -100
 for {set k 1} {$k <= [last M4C]} {incr k 2} {
     set xk [col M4C $k]
@@ -864,21 +904,22 @@ for {set k 1} {$k <= [last M4C]} {incr k 2} {
 for {set k 0} {$k <= [last M4C]} {incr k 8} {
     hook a4 [col M4C $k] [source_y M4C] C3
 }
-# gate ties only over the input row's ring, where no other riser runs
+
+# g4c down to its own track between the rows
 for {set k 5} {$k < [last M4C]} {incr k 8} {
     set xk [col M4C $k]
-    if {$xk < $n1_right && ![busy $xk [gate_y M4C -1] $strip_s2]} {
+    if {![busy $xk [gate_y M4C -1] $track(C2,g4c)]} {
         gate_pad M4C $xk -1
-        tie $xk [gate_y M4C -1] $strip_s2
+        hook g4c $xk [gate_y M4C -1] C2
     }
 }
 
 # ============================================================================
-# Pb: input PMOS with its mirror diode, aux PMOS with its replica
+# Pb: input PMOS with its mirror diode, aux PMOS with its replicas
 # ============================================================================
 
 set x [dummy DPBL pmos $group_x $yc_pb]
-set x [split_around M2 MD2 [expr {$x + $gap}] $yc_pb]
+set x [split_around M2 {MD2} [expr {$x + $gap}] $yc_pb]
 set x [dummy DPBM pmos [expr {$x + $gap}] $yc_pb]
 set m2_right $x
 group_ring nsc $group_x $m2_right $yc_pb
@@ -887,13 +928,13 @@ band_to_strips [expr {$yc_pb + 0.5}] [expr {$group_x - 0.75}] [expr {$m2_right +
 
 set m4_left [expr {$m2_right + 1.5}]
 set x [dummy DPBN pmos $m4_left $yc_pb]
-set x [split_around M4 M4R [expr {$x + $gap}] $yc_pb]
+set x [split_around M4 {M4CR M4R MP5} [expr {$x + $gap}] $yc_pb]
 set x [dummy DPBR pmos [expr {$x + $gap}] $yc_pb]
 set m4_right $x
 group_ring nsc $m4_left $m4_right $yc_pb
 dummy_tie DPBN 0 [expr {$m4_left - 0.75}]
 dummy_tie DPBR 2 [expr {$m4_right + 0.75}]
-foreach name {M4A M4R M4B} { bands $name }
+foreach name {M4A M4CR M4R MP5 M4B} { bands $name }
 set right_edge [expr {max($right_edge, $m4_right + 2.0)}]
 
 # Y: M1 drains up to the M2 drains
@@ -938,10 +979,29 @@ foreach name {M4A M4B} {
         hook vdd4 [col $name $k] [source_y $name] C4
     }
 }
-hook b4 [col M4R 1] [drain_y M4R] C3
-gate_pad M4R [col M4R 4] -1
-hook b4 [col M4R 4] [gate_y M4R -1] C3
-hook vdda [col M4R 0] [source_y M4R] C4
+
+# Replica cascode left of M4R, its gate on g4c and its drain on b4. M4R's
+# drain reaches the cascode's last source column on a Metal4 jog at the row
+# centre, so M4R's vdda rises from its right column to stay clear.
+set xg [expr {([col M4R 0] + [col M4R 1]) / 2.0}]
+gate_pad M4R $xg -1
+hook b4 $xg [gate_y M4R -1] C3
+hook vdda [col M4R 2] [source_y M4R] C4
+set xs [col M4CR [last M4CR]]
+set xd [col M4R 1]
+vwire m4 $xs [yc M4R] [source_y M4CR]
+hwire m4 [yc M4R] $xs $xd
+vwire m4 $xd [yc M4R] [drain_y M4R]
+cut $xs [source_y M4CR] 3
+cut $xd [drain_y M4R] 3
+hook b4 [col M4CR 1] [drain_y M4CR] C3
+gate_pad M4CR [col M4CR 3] -1
+hook g4c [col M4CR 3] [gate_y M4CR -1] C3
+
+# follower bias source, gate on b4 beside the aux replica
+hook b4 [side_gate MP5] [gate_y MP5 -1] C3
+hook n6 [col MP5 0] [drain_y MP5] C3
+hook vdda [col MP5 0] [source_y MP5] C4
 extend C4,vdda $stack_x
 stack $stack_x $track(C4,vdda) 1 3
 
@@ -963,10 +1023,13 @@ hook tail [col MSA 0] [source_y MSA] C4
 hook tail [col MST 1] [drain_y MST] C4
 hook oa [col MSA 1] [drain_y MSA] C4
 hook g4s [col MSB 1] [drain_y MSB] C4
-foreach {name net} {MSA sen MSB outr MST pb} {
+foreach {name net} {MSA sen MSB vrs} {
     gate_pad $name [col $name 1] 1
     hook $net [col $name 1] [gate_y $name 1] C5
 }
+set xg [expr {([col MST 0] + [col MST 1]) / 2.0}]
+gate_pad MST $xg 1
+hook pb $xg [gate_y MST 1] C5
 hook pcas [col MSPB 1] [drain_y MSPB] C4
 gate_pad MSPB [col MSPB 4] -1
 hook pcas [col MSPB 4] [gate_y MSPB -1] C4
@@ -978,7 +1041,8 @@ set right_edge [expr {max($right_edge, $pc_right + 2.0)}]
 
 # The g2 switches sit under M2's gate line and the g4 ones under M4's, so
 # each gate net rises straight to its capacitor. The NMOS halves of the
-# fast-charge gates stand beside them, out of the well.
+# fast-charge gates stand beside them, out of the well, g4's first because
+# g4 is coupled to X.
 set small_p {SPD_D2 SPD_B4 SPD_G4S SPD_PB SPD_PBF INVEN_P INVFC_P SFC_SP SPD_G2 SFC_2P}
 set x [switches $small_p $group_x $yc_pd C5 C6 [expr {$yc_pd - 2.05}] vdda]
 
@@ -1005,7 +1069,7 @@ set pd_right [expr {$x - $gap - 0.3}]
 group_ring nsc $group_x $pd_right $yc_pd
 
 set nd_left [expr {$pd_right + 3.4}]
-set x [switches {SFC_2N SFC_SN SFC_4N} $nd_left $yc_pd C5 C6 [expr {$yc_pd - 2.05}] vss]
+set x [switches {SFC_4N SFC_2N SFC_SN} $nd_left $yc_pd C5 C6 [expr {$yc_pd - 2.05}] vss]
 set nd_right [expr {$x - $gap - 0.3}]
 group_ring psc $nd_left $nd_right $yc_pd
 stack [expr {$nd_right + 0.75}] $yc_pd 1 3
@@ -1024,24 +1088,45 @@ rect nwell [expr {$stack_x - 0.6}] [expr {$yc_pc + 2.0}] [expr {$pd_right + 1.35
 # ============================================================================
 # Bias resistors and Rf
 # ============================================================================
-# Each end reaches its spine on a Metal5 stub, staggered so no two cross.
+# Each end on a spine net reaches its spine on a Metal5 stub, staggered so
+# no two cross. The units of one resistor join on Metal2, leaving each end
+# away from its own bar.
 
 set k 0
 set field_top 0
-foreach {name bottom upper} $field {
-    lassign $rspec($name) kind w l
-    set xr [expr {1.0 + $field_pitch * $k}]
+foreach {name resistor bottom upper} $field {
+    lassign $rspec($resistor) kind w l units
+    set l [expr {$l / $units}]
+    set xr $field_x($name)
     set y0 [expr {2.0 + 0.6 * $k}]
     set yc_r [expr {$y0 + $l / 2.0 + 0.24}]
     resistor $name $kind $w $l $xr $yc_r
-    foreach {net y} [list $bottom $y0 $upper [res_end $kind $l $yc_r 1]] {
-        stack $xr $y 2 5
-        hwire m5 $y $xr $spine($net)
-        via $spine($net) $y 4
-        extend spine,$net $y
+    set field_head($name) [res_end $kind $l $yc_r 1]
+    foreach {net y side} [list $bottom $y0 -1 $upper $field_head($name) 1] {
+        if {[info exists spine($net)]} {
+            stack $xr $y 2 5
+            hwire m5 $y $xr $spine($net)
+            via $spine($net) $y 4
+            extend spine,$net $y
+        } else {
+            lappend field_end($net) [list $xr $y $side]
+        }
     }
     set field_top [expr {max($field_top, $y0 + $l + 0.48)}]
     incr k
+}
+foreach net [array names field_end] {
+    require {[llength $field_end($net)] == 2} "field net $net has [llength $field_end($net)] ends"
+    lassign [lsort -real -index 1 $field_end($net)] low high
+    lassign $low x_low y_low side
+    lassign $high x_high y_high
+    if {$side > 0} {
+        vwire m2 $x_low $y_low $y_high
+        hwire m2 $y_high $x_low $x_high
+    } else {
+        vwire m2 $x_high $y_high $y_low
+        hwire m2 $y_low $x_high $x_low
+    }
 }
 set y_tie [expr {$field_top + 1.2}]
 tap_ring psc -0.4 0.8 $field_right $y_tie
@@ -1102,20 +1187,54 @@ proc plate {name net dx} {
     drop $net $x $y C6
 }
 
-# top plate lead on TopMetal2 from the plate's low edge to a landing below
-proc top_lead {name net} {
-    global cap_y plate_c
+# Top plate lead on TopMetal2 from the plate's low edge to a landing below.
+# A net with no track in the top channel ends on its own spine.
+proc top_lead {name net {x {}}} {
+    global cap_y plate_c track
     lassign $plate_c($name) xc yc hx hy
+    if {$x eq {}} { set x $xc }
     set y_plate [expr {$yc - $hy + 1.0}]
     set y [expr {$cap_y - 1.8}]
-    via6 $xc $y_plate
-    vwire m7 $xc $y $y_plate 2.0
-    rect m6 [expr {$xc - 1.0}] [expr {$y - 1.0}] [expr {$xc + 1.0}] [expr {$y + 1.0}]
-    via6 $xc $y
-    rect via5 [expr {$xc - 0.31}] [expr {$y - 0.31}] [expr {$xc + 0.31}] [expr {$y + 0.31}]
-    rect m5 [expr {$xc - 0.41}] [expr {$y - 0.41}] [expr {$xc + 0.41}] [expr {$y + 0.41}]
-    via $xc $y 4 0.4
-    drop $net $xc $y C6
+    via6 $x $y_plate
+    vwire m7 $x $y $y_plate 2.0
+    rect m6 [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$x + 1.0}] [expr {$y + 1.0}]
+    via6 $x $y
+    rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
+    rect m5 [expr {$x - 0.41}] [expr {$y - 0.41}] [expr {$x + 0.41}] [expr {$y + 0.41}]
+    via $x $y 4 0.4
+    if {[info exists track(C6,$net)]} {
+        drop $net $x $y C6
+    } else {
+        extend spine,$net $y
+    }
+}
+
+# Plates in a column, the first in the capacitor row with its drops. The
+# plates under it join it on TopMetal2 (top) and on Metal5 (bottom).
+proc cap_column {plates x bottom upper} {
+    global cspec plate_c cap_y vmim_pitch
+    set first [lindex $plates 0]
+    lassign $cspec($first) w l
+    require {[llength $plates] == 1 || $w >= 16} "$first plates under 16 um leave no room for their Metal5 link"
+    set right [cap_at $first $x $bottom $upper]
+    lassign $plate_c($first) xc yc hx hy
+    set half [expr {($l + 1.2) / 2.0}]
+    set y_lead [expr {$cap_y - 1.8}]
+    set edge [expr {$yc - $half}]
+    set limit [expr {$y_lead - 0.41 - 1.0}]
+    foreach cell [lrange $plates 1 end] {
+        set yc [expr {floor(($limit - $half) / $vmim_pitch) * $vmim_pitch}]
+        set plate_c($cell) [list $xc $yc {*}[cap $cell $w $l $xc $yc]]
+        rect m5 [expr {$xc + 5.0}] [expr {$yc + $half}] [expr {$xc + 7.0}] $edge
+        set y_via [expr {$yc + $hy - 1.0}]
+        via6 $xc $y_via
+        set edge [expr {$yc - $half}]
+        set limit [expr {$edge - 1.0}]
+    }
+    if {[llength $plates] > 1} {
+        vwire m7 $xc $y_via $y_lead 2.0
+    }
+    return $right
 }
 
 # ----------------------------------------------------------------------------
@@ -1154,35 +1273,54 @@ foreach {name net x y_gate side} [list CC2 g2 $x_g2 $y_g2 -1 CC4 g4 $x_g4 $y_g4 
     drop [dict get {g2 d2 g4 g4s} $net] $x_b $y_head C6
 }
 set x_cap [expr {$xc4 + ($w4 + 1.2) / 2.0 + 1.5}]
-foreach {name bottom upper} {CR vss xr CS vss sen} {
+foreach {name bottom upper} {CR vss xr CS vss sen CRS vss vrs} {
     set x_cap [expr {[cap_at $name $x_cap $bottom $upper] + 1.5}]
 }
 set right_edge [expr {max($right_edge, $x_cap)}]
 
+# CG4C stands over the bus, left of CC2, with its tab on the vss spine and
+# its lead straight down the g4c spine
+lassign $cspec(CG4C) w l
+set xc [expr {floor(($xc2 - ($w2 + $w) / 2.0 - 1.8) / $vmim_pitch) * $vmim_pitch}]
+set yc [expr {ceil(($cap_y + ($l + 1.2) / 2.0) / $vmim_pitch) * $vmim_pitch}]
+set plate_c(CG4C) [list $xc $yc {*}[cap CG4C $w $l $xc $yc]]
+lassign $plate_c(CG4C) xc yc hx
+require {abs($spine(g4c) - $xc) <= $hx - 1.0} "the g4c spine misses CG4C's cuts"
+require {$xc - $spine(vss) <= ($w + 1.2) / 2.0 - 0.3} "the vss spine misses CG4C's plate"
+plate CG4C vss [expr {$spine(vss) - $xc}]
+top_lead CG4C g4c $spine(g4c)
+
 # ----------------------------------------------------------------------------
-# CC5 and RB5 under the follower row
+# CC5 and RB5 under the switches
 # ----------------------------------------------------------------------------
-# The top plate takes Y on TopMetal2 from an M1 drain link. The bottom plate
-# and RB5 rise from below into the g5 track, which nothing else crosses
-# there, and RB5's b5 head joins M5R's own b5 hook.
+# The CC6 plates take the space under the follower up to the CSV column,
+# which stands right of RS, so RS and that column are placed first. RB5 and
+# CC5 stand left of the CC6 plates.
+set x_land [expr {$x_rl + 1.5}]
+lassign $rspec(RS) kind w l
+set y_rs $track(C1,rfout)
+set yc_rs [expr {$y_rs + $l / 2.0 + 0.24}]
+set x_rs [expr {max($x_land + 1.5, $sl_right, $nd_right, $well_right - 1.5) + 4.0}]
+set x_rs [free_x $x_rs [res_end $kind $l $yc_rs 1] $track(C6,sen) 0.1]
+set x_csv [expr {max($x_cap, $x_rs + 2.0)}]
+lassign $cspec(CC6B) w l
+set x6b [expr {floor(($x_csv - 1.5 - ($w + 1.2) / 2.0) / $vmim_pitch) * $vmim_pitch}]
+lassign $cspec(CC6A) w l
+set x6a [expr {floor(($x6b - $w - 1.2 - 1.5) / $vmim_pitch) * $vmim_pitch}]
+
+# CC5's top plate takes Y on TopMetal2 from an M1 drain link. Its bottom
+# plate and RB5 rise from below into the g5 and vdda tracks.
 set y_head -1.0
-set x_rb2 [col M5R 1]
+set x_rb2 [free_x [expr {$x6a - ($w + 1.2) / 2.0 - 1.3}] $y_head $track(C0,vdda) -0.1]
 set x_rb1 [free_x [expr {$x_rb2 - 2.0}] $y_head $track(C0,g5) -0.1]
 lassign $cspec(CC5) w l
 set x5 [expr {floor(($x_rb1 - 1.3 - ($w + 1.2) / 2.0) / $vmim_pitch) * $vmim_pitch}]
 set y5 [expr {floor((-0.5 - ($l + 1.2) / 2.0) / $vmim_pitch) * $vmim_pitch}]
-lassign [cap CC5 $w $l $x5 $y5] hx5 hy5
+set plate_c(CC5) [list $x5 $y5 {*}[cap CC5 $w $l $x5 $y5]]
+lassign $plate_c(CC5) x5 y5 hx5 hy5
 set edge [expr {$y5 + ($l + 1.2) / 2.0}]
 # plate tab clear of the other g5 risers
-set xt [expr {$x5 + $hx5 - 1.0}]
-set near 1
-while {$near} {
-    set near 0
-    foreach other [concat $cuts(C0,g5) $x_rb1] {
-        if {abs($other - $xt) < 0.6} { set near 1 }
-    }
-    if {$near} { set xt [expr {$xt - 0.1}] }
-}
+set xt [free_x [expr {$x5 + $hx5 - 1.0}] $edge $track(C0,g5) -0.1]
 rect m5 [expr {$xt - 0.3}] [expr {$edge - 0.3}] [expr {$xt + 0.3}] [expr {$edge + 1.1}]
 via $xt [expr {$edge + 0.8}] 4
 drop g5 $xt [expr {$edge + 0.8}] C0
@@ -1207,11 +1345,36 @@ set yc_rb [expr {$y_head - $bar / 2.0 - 0.24}]
 resistor RB5A $kind $w $bar $x_rb1 $yc_rb
 resistor RB5B $kind $w $bar $x_rb2 $yc_rb
 hwire m2 [res_end $kind $bar $yc_rb -1] $x_rb1 $x_rb2
-foreach {net xr} [list g5 $x_rb1 b5 $x_rb2] {
+foreach {net xr} [list g5 $x_rb1 vdda $x_rb2] {
     via $xr $y_head 2 0.4
     drop $net $xr $y_head C0
     cut $xr $y_head 3
 }
+
+# ----------------------------------------------------------------------------
+# CC6 plates under the follower
+# ----------------------------------------------------------------------------
+# Each bottom plate rises into the s5 track beside M5 and M6. The top plates
+# join on TopMetal2 and reach OUT at a landing on its track right of RL.
+foreach {name xc} [list CC6A $x6a CC6B $x6b] {
+    lassign $cspec($name) w l
+    set yc [expr {floor((-0.5 - ($l + 1.2) / 2.0) / $vmim_pitch) * $vmim_pitch}]
+    set plate_c($name) [list $xc $yc {*}[cap $name $w $l $xc $yc]]
+    set edge [expr {$yc + ($l + 1.2) / 2.0}]
+    set xt [free_x [expr {$xc - 3.0}] $edge $track(C0,s5) -0.1]
+    rect m5 [expr {$xt - 0.3}] [expr {$edge - 0.3}] [expr {$xt + 0.3}] [expr {$edge + 1.1}]
+    via $xt [expr {$edge + 0.8}] 4
+    drop s5 $xt [expr {$edge + 0.8}] C0
+}
+lassign $plate_c(CC6A) xa ya hxa hya
+lassign $plate_c(CC6B) xb
+set y_plate [expr {$ya + $hya - 1.0}]
+via6 $xa $y_plate
+via6 $xb $y_plate
+landing $x_land $track(C1,rfout)
+vwire m7 $x_land $track(C1,rfout) $y_plate 2.0
+hwire m7 $y_plate [expr {min($xa, $x_land)}] [expr {max($xb, $x_land)}] 2.0
+extend C1,rfout $x_land
 
 # X: CC2 and CC4 top plates joined on TopMetal2 at the lower of their
 # centres, which lies on both plates because both stand on the cap row's line
@@ -1256,13 +1419,9 @@ via $x_xr $y_head 2 0.4
 drop xr $x_xr $y_head C0
 cut $x_xr $y_head 3
 
-# RS stands right of the load array and of every row it passes, rfout at its
-# foot and sen at its head
+# RS stands right of RL, the OUT landing and every row it passes, rfout at
+# its foot and sen at its head
 lassign $rspec(RS) kind w l
-set y_rs $track(C1,rfout)
-set yc_rs [expr {$y_rs + $l / 2.0 + 0.24}]
-set x_rs [expr {max($rl_right, $sl_right, $nd_right, $well_right - 1.5) + 4.0}]
-set x_rs [free_x $x_rs [res_end $kind $l $yc_rs 1] $track(C6,sen) 0.1]
 resistor RS $kind $w $l $x_rs $yc_rs
 via $x_rs $y_rs 2 0.4
 extend C1,rfout $x_rs
@@ -1273,31 +1432,39 @@ hook sen $x_rs $y_sen C6
 # ----------------------------------------------------------------------------
 # CSV as a column of plates right of RS
 # ----------------------------------------------------------------------------
-# The first plate stands in the capacitor row, 2 um or more right of RS, and
-# takes the drops to the top channel. The plates under it join it on
-# TopMetal2 (g4s) and on Metal5 (vss).
-lassign $cspec(CSV) w l
-set plates $cells(CSV)
-require {[llength $plates] == 1 || $w >= 16} "CSV plates under 16 um leave no room for their Metal5 link"
-set first [lindex $plates 0]
-cap_at $first [expr {max($x_cap, $x_rs + 2.0)}] vss g4s
-lassign $plate_c($first) xc yc hx hy
-set half [expr {($l + 1.2) / 2.0}]
-set y_lead [expr {$cap_y - 1.8}]
-set edge [expr {$yc - $half}]
-set limit [expr {$y_lead - 0.41 - 1.0}]
-foreach cell [lrange $plates 1 end] {
-    set yc [expr {floor(($limit - $half) / $vmim_pitch) * $vmim_pitch}]
-    set plate_c($cell) [list $xc $yc {*}[cap $cell $w $l $xc $yc]]
-    rect m5 [expr {$xc + 5.0}] [expr {$yc + $half}] [expr {$xc + 7.0}] $edge
-    set y_via [expr {$yc + $hy - 1.0}]
-    via6 $xc $y_via
-    set edge [expr {$yc - $half}]
-    set limit [expr {$edge - 1.0}]
+cap_column $cells(CSV) $x_csv vss g4s
+
+# ----------------------------------------------------------------------------
+# CRA under the field and CRB over it
+# ----------------------------------------------------------------------------
+# One TopMetal2 line joins both top plates and lands on RB's vref head. Each
+# bottom plate drops onto the field's ring.
+set x_vref $field_x(RB)
+set y_vref $field_head(RB)
+foreach {name neighbour side strip} [list CRA CC5 1 0.8 CRB CG4C -1 $y_tie] {
+    lassign $cspec($name) w l
+    set half [expr {($l + 1.2) / 2.0}]
+    set xc [expr {floor(([lindex $plate_c($neighbour) 0] - ([lindex $cspec($neighbour) 0] + $w) / 2.0 - 1.8) / $vmim_pitch) * $vmim_pitch}]
+    if {$side > 0} {
+        set yc [expr {floor((-0.5 - $half) / $vmim_pitch) * $vmim_pitch}]
+    } else {
+        set yc [expr {ceil(($cap_y + $half) / $vmim_pitch) * $vmim_pitch}]
+    }
+    set plate_c($name) [list $xc $yc {*}[cap $name $w $l $xc $yc]]
+    lassign $plate_c($name) xc yc hx hy
+    require {abs($x_vref - $xc) <= $hx - 1.0} "RB's vref head misses $name's cuts"
+    set edge [expr {$yc + $side * $half}]
+    set xt [expr {$xc - 3.0}]
+    rect m5 [expr {$xt - 0.3}] [expr {min($edge, $strip) - 0.3}] [expr {$xt + 0.3}] [expr {max($edge, $strip) + 0.3}]
+    stack $xt $strip 1 5
+    lappend y_leads [expr {$yc + $side * ($hy - 1.0)}]
+    via6 $x_vref [lindex $y_leads end]
 }
-if {[llength $plates] > 1} {
-    vwire m7 $xc $y_via $y_lead 2.0
-}
+rect via5 [expr {$x_vref - 0.31}] [expr {$y_vref - 0.31}] [expr {$x_vref + 0.31}] [expr {$y_vref + 0.31}]
+rect m5 [expr {$x_vref - 0.41}] [expr {$y_vref - 0.41}] [expr {$x_vref + 0.41}] [expr {$y_vref + 0.41}]
+rect m6 [expr {$x_vref - 1.0}] [expr {$y_vref - 1.0}] [expr {$x_vref + 1.0}] [expr {$y_vref + 1.0}]
+via6 $x_vref $y_vref
+vwire m7 $x_vref {*}$y_leads 2.0
 
 # ============================================================================
 # Tracks, spines and ports
@@ -1315,6 +1482,15 @@ stack [expr {$m5_left - 0.75}] $track(C1,vss) 1 3
 
 draw_tracks
 
+# inner nets the benches probe by name
+net_label y    m3 [expr {$x_rf2 + 0.5}] $y_rf2
+net_label g2   m3 [col M2A 0] $y_g2
+net_label g4   m3 [col M4A 0] $y_g4
+net_label n6   m3 [col M6A 0] $y_n6
+foreach {chan net} {C0 g5 C0 s5 C2 g4c C3 a4 C3 b4 C5 vrs} {
+    net_label $net m3 [lindex $span($chan,$net) 0] $track($chan,$net)
+}
+
 port_label vdda  m1 $stack_x [expr {$yc_pb + 0.5}]
 port_label vss   m1 $stack_x [expr {$yc_n1 + 0.5}]
 port_label rfin  m3 [expr {$x_drop + 0.8}] $y_x
@@ -1323,7 +1499,7 @@ port_label lout  m3 $right_edge $track(C0,lout)
 port_label en    m3 [lindex $span(C6,en) 1] $track(C6,en)
 port_label fc    m3 [lindex $span(C6,fc) 1] $track(C6,fc)
 port_label d2    m4 $spine(d2) [lindex $span(spine,d2) 0]
-port_label b5    m3 [lindex $span(C0,b5) 0] $track(C0,b5)
+port_label vref  m4 $spine(vref) [lindex $span(spine,vref) 0]
 port_label pcas  m4 $spine(pcas) [lindex $span(spine,pcas) 0]
 port_label vdd4  m3 $right_edge $track(C4,vdd4)
 port_label vdd5  m3 $right_edge $track(C0,vdd5)

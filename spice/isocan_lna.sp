@@ -1,8 +1,9 @@
 * ============================================================================
 * isocan_lna.sp : noise-cancelling LNA core
 * ============================================================================
-* Fingers are 2 um at L = 0.13 um throughout, so every mirror ratio is a
-* finger count. Junction areas follow the PDK's own shared-diffusion rule.
+* RF devices and their replicas use 2 um fingers at L = 0.13 um, so their
+* mirror ratios are finger counts. Junction areas follow the PDK's own
+* shared-diffusion rule.
 
 .subckt isocan_lna vdda vss rfin rfout lout en fc d2 vref pcas vdd4 vdd5
 
@@ -23,16 +24,17 @@ XMD2  d2    d2    vdda  vdda  sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p p
 * cascode, because OUT sits near 0.36 V at the slow corners. M4's source is
 * its own port, so the benches can read I4 as a supply current.
 XM3   rfout rfin  vss   vss   sg13_lv_nmos w=68u l=0.13u ng=34 as=13.5p ad=12.9p ps=85.52u pd=80.92u   ; gm3 about 30 mS at tt
-XM4   a4    g4    vdd4  vdda  sg13_lv_pmos w=136u l=0.13u ng=68 as=26.4p ad=25.8p ps=166.4u pd=161.8u   ; 68/14 x M4R, wide for gm4 and its vdss at ss_hot
+XM4   a4    g4    vdd4  vdda  sg13_lv_pmos w=136u l=0.13u ng=68 as=26.4p ad=25.8p ps=166.4u pd=161.8u   ; 34 x M4R, wide for gm4 and its vdss at ss_hot
 XM4C  rfout g4c   a4    vdda  sg13_lv_pmos w=200u l=0.13u ng=100 as=38.6p ad=38p ps=242.8u pd=238.2u   ; wide for a low V_SG4c, gate on the string's tap
 XCC4  rfin  g4    cap_cmim w=22u l=22u                                                            ; 0.73 pF, ten times Cgs4
 XRB4  g4    g4s   vss   rppd w=0.5u l=38u b=0                                                     ; 20 kohm, from the balance servo
 
-* Aux replica, a 34th of M3 and of M4. It presets M4's gate during
-* fast-charge, and the balance servo trims what is left. Its current also
-* sets the follower's sink, so I5 tracks I3.
+* Aux replica, a 34th of M3 and M4, with a cascode of M4C's density. It
+* presets M4's gate during fast-charge, and the balance servo trims what is
+* left. Its current also sets the follower's sink, so I5 tracks I3.
 XM3R  b4    xr    vss   vss   sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM4R  b4    b4    vdda  vdda  sg13_lv_pmos w=4u l=0.13u ng=2 as=1.04p ad=0.44p ps=6.08u pd=2.44u
+XM4R  a4r   b4    vdda  vdda  sg13_lv_pmos w=4u l=0.13u ng=2 as=1.04p ad=0.44p ps=6.08u pd=2.44u
+XM4CR b4    g4c   a4r   vdda  sg13_lv_pmos w=8u l=0.13u ng=4 as=1.84p ad=1.84p ps=11.84u pd=11.84u    ; M4R sees M4's vds, so the preset lands within a few mV
 XRR   y     xr    vss   rppd w=0.5u l=38u b=0                                                     ; 20 kohm, takes V(Y) = V(X) without the RF
 XCR   xr    vss   cap_cmim w=10u l=10u                                                            ; 0.15 pF
 
@@ -54,7 +56,7 @@ XRPB  pcas  pb    vss   rppd w=0.5u l=38u b=0                                   
 XMSLA oa    oa    foot  vss   sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 XMSLB g4s   oa    foot  vss   sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 XMSF  foot  en    vss   vss   sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u    ; footer, opens the load in power-down
-XCSV1 g4s   vss   cap_cmim w=29u l=29u                                                            ; three plates, 3.7 pF, dominant pole
+XCSV1 g4s   vss   cap_cmim w=29u l=29u                                                            ; three plates, 3.8 pF, dominant pole
 XCSV2 g4s   vss   cap_cmim w=29u l=29u                                                            ; the kit's MIM stops at 30 um a side
 XCSV3 g4s   vss   cap_cmim w=29u l=29u
 
@@ -68,9 +70,9 @@ XCSV3 g4s   vss   cap_cmim w=29u l=29u
 XM5   vdd5  g5    s5    vss   sg13_lv_nmos w=44u l=0.13u ng=22 as=8.92p ad=8.32p ps=56.7u pd=52.1u
 XCC5  y     g5    cap_cmim w=22u l=22u                                                            ; 0.73 pF
 XRB5  g5    vdda  vss   rppd w=0.5u l=38u b=0                                                     ; 20 kohm, gate at vdda
-XCC6A rfout s5    cap_cmim w=29u l=29u                                                            ; two plates, 1.7 pF
+XCC6A rfout s5    cap_cmim w=29u l=29u                                                            ; two plates, 2.5 pF
 XCC6B rfout s5    cap_cmim w=29u l=29u
-XM6   s5    n6    vss   vss   sg13_lv_nmos w=32u l=0.5u ng=16 as=6.64p ad=6.04p ps=43.64u pd=39.04u   ; 8 x M6R, long for the mirror's accuracy
+XM6   s5    n6    vss   vss   sg13_lv_nmos w=30u l=0.5u ng=15 as=6.04p ad=6.04p ps=40.58u pd=40.58u   ; 7.5 x M6R, long for the mirror's accuracy
 XM6R  n6    n6    vss   vss   sg13_lv_nmos w=4u l=0.5u ng=2 as=1.04p ad=0.44p ps=6.08u pd=2.44u
 XMP5  n6    b4    vdda  vdda  sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; half of M4R
 
@@ -94,7 +96,7 @@ XRSB  vrs   rsm   vss   rppd w=0.5u l=41.4u b=0
 XRSC  rsm   rsf   vss   rppd w=0.5u l=5.2u b=0
 XMRS  rsf   en    vss   vss   sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XCRS  vrs   vss   cap_cmim w=10u l=10u
-XCRA  vref  vss   cap_cmim w=29u l=29u                                                            ; 1.7 pF, Lout's AC return
+XCRA  vref  vss   cap_cmim w=29u l=29u                                                            ; 2.5 pF, Lout's AC return
 XCRB  vref  vss   cap_cmim w=29u l=29u
 XCG4C g4c   vss   cap_cmim w=22u l=22u
 
@@ -126,12 +128,15 @@ XSPD_N6  n6    enb  vss  vss  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p p
 * ----------------------------------------------------------------------------
 * Fast-charge gates across the bias resistors
 * ----------------------------------------------------------------------------
+* The gate onto g4s passes a mid-rail level, where both halves are barely on
+* at 1.14 V, so it is wide enough to charge CSV's 3.8 pF in one fast-charge
+* window.
 XSFC_2N  g2    fc   d2   vss  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSFC_2P  g2    fcb  d2   vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XSFC_4N  g4    fc   b4   vss  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XSFC_4P  g4    fcb  b4   vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XSFC_SN  g4s   fc   b4   vss  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XSFC_SP  g4s   fcb  b4   vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XSFC_4N  g4    fc   b4   vss  sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XSFC_4P  g4    fcb  b4   vdda sg13_lv_pmos w=4u l=0.13u ng=2 as=1.04p ad=0.44p ps=6.08u pd=2.44u
+XSFC_SN  g4s   fc   b4   vss  sg13_lv_nmos w=8u l=0.13u ng=4 as=1.84p ad=1.84p ps=11.84u pd=11.84u
+XSFC_SP  g4s   fcb  b4   vdda sg13_lv_pmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
 XSFC_5N  g5    fc   vdda vss  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSFC_5P  g5    fcb  vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 

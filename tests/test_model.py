@@ -11,22 +11,34 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from isocan import model  # noqa: E402
+from isocan import fixtures, model  # noqa: E402
 from isocan.checks import MeasurementError  # noqa: E402
-from isocan.model import LOUT, OUT, X, Y  # noqa: E402
+from isocan.model import LOUT, NODE_COUNT, OUT, S5, VREF, X, Y  # noqa: E402
 
 OPEN = 1e-12        # S, a conductance that stands for an open
 INDUCTOR = model.Inductor(3e-9, 8.5, 20e-15)
 FLAT = model.Path(0.0, 0.0, 0.0)
 
 
-def core(conductance, gate=(0, 1, 0, 0), aux=FLAT, follower=FLAT, input_path=FLAT, temperature=27.0):
-    matrix = np.full((4, 4), 0.0)
+def core(conductance, gate=None, aux=FLAT, follower=FLAT, input_path=FLAT, temperature=27.0, capacitance=None):
+    """A block of the given entries, every node otherwise open, M5's gate at Y."""
+    matrix = np.full((NODE_COUNT, NODE_COUNT), 0.0)
     np.fill_diagonal(matrix, OPEN)
     for (row, column), value in conductance.items():
         matrix[row, column] += value
-    return model.Core(conductance=matrix, capacitance=np.zeros((4, 4)), follower_gate=np.array(gate),
+    charges = np.zeros((NODE_COUNT, NODE_COUNT))
+    for (row, column), value in (capacitance or {}).items():
+        charges[row, column] += value
+    if gate is None:
+        gate = np.zeros(NODE_COUNT)
+        gate[Y] = 1
+    return model.Core(conductance=matrix, capacitance=charges, follower_gate=np.array(gate),
                       input_path=input_path, aux_path=aux, follower_path=follower, temperature=temperature)
+
+
+def coupling(first, second, value):
+    """Matrix entries of a two-terminal element between two nodes."""
+    return {(first, first): value, (second, second): value, (first, second): -value, (second, first): -value}
 
 
 def input_stage(gm_in, rf, ro):
@@ -35,16 +47,16 @@ def input_stage(gm_in, rf, ro):
 
 def solve_driven(matrix, drive_node, value=1.0):
     """Node voltages with one node forced and the others' currents zero."""
-    free = [node for node in range(4) if node != drive_node]
+    free = [node for node in range(NODE_COUNT) if node != drive_node]
     right = -matrix[np.ix_(free, [drive_node])][:, 0] * value
-    voltages = np.zeros(4, dtype=complex)
+    voltages = np.zeros(NODE_COUNT, dtype=complex)
     voltages[drive_node] = value
     voltages[free] = np.linalg.solve(matrix[np.ix_(free, free)], right)
     return voltages
 
 
 # ============================================================================
-# Section 1
+# Input stage and core gain
 # ============================================================================
 
 def test_stage_gain_and_input_resistance_match_nodal_solution():
@@ -69,20 +81,33 @@ def test_large_gm_approaches_equation_4():
 
 
 def test_core_gain_matches_nodal_output():
-    gm_in, rf, ro, gm5, gm_aux, y_out = 30e-3, 800.0, 300.0, 10e-3, 40e-3, 15e-3
+    # The follower drives S5, which reaches OUT through Cc. At 2 GHz, 1 pF is
+    # 12.566 mS, so with g_S5 = 12.566 mS the share is j / (1 + j).
+    gm_in, rf, ro, gm5, gm_aux, g_out = 30e-3, 800.0, 300.0, 10e-3, 40e-3, 15e-3
+    frequency, cc = 2e9, 1e-12
+    g_s5 = 2 * np.pi * frequency * cc
     conductance = input_stage(gm_in, rf, ro)
-    conductance.update({(OUT, X): gm_aux, (OUT, Y): -gm5, (OUT, OUT): y_out})
-    block = core(conductance)
-    voltages = solve_driven(block.admittance(1e9), X)
+    conductance.update({(OUT, X): gm_aux, (OUT, OUT): g_out, (S5, Y): -gm5, (S5, S5): g_s5})
+    block = core(conductance, capacitance=coupling(OUT, S5, cc))
+    voltages = solve_driven(block.admittance(frequency), X)
+    share = model.follower_share(g_s5, cc, frequency)
+    assert share == pytest.approx(0.5 + 0.5j, rel=1e-12)
+    y_out = g_out + g_s5 * (1 + 1j) / 2
     a1 = model.stage_gain(gm_in, rf, ro)
-    assert voltages[OUT].real == pytest.approx(model.core_gain(gm5, a1, gm_aux, y_out), rel=1e-6)
+    assert voltages[OUT] == pytest.approx(model.core_gain(gm5, a1, gm_aux, y_out, share), rel=1e-6)
+
+
+def test_large_coupling_passes_the_whole_follower_current():
+    assert model.follower_share(7e-3, 1e-9, 4.5e9) == pytest.approx(1.0, abs=3e-4)
+    assert model.core_gain(10e-3, -5.0, 40e-3, 18e-3) == pytest.approx(-90e-3 / 18e-3)
 
 
 def test_named_parameters_read_back():
     gm_in, rf, ro = 25e-3, 750.0, 350.0
     conductance = input_stage(gm_in, rf, ro)
-    conductance.update({(OUT, X): 40e-3, (OUT, LOUT): -1 / 450.0, (OUT, OUT): 1 / 450.0 + 12e-3})
-    block = core(conductance, follower=model.Path(-9e-3, 0.0, 0.0))
+    conductance.update({(OUT, X): 40e-3, (OUT, LOUT): -1 / 450.0, (OUT, OUT): 1 / 450.0 + 12e-3,
+                        (S5, S5): 10.5e-3})
+    block = core(conductance, follower=model.Path(-9e-3, 0.0, 0.0), capacitance=coupling(OUT, S5, 2.5e-12))
     assert block.rf == pytest.approx(rf)
     assert block.gm_in == pytest.approx(gm_in)
     assert block.ro == pytest.approx(ro, rel=1e-6)
@@ -90,6 +115,30 @@ def test_named_parameters_read_back():
     assert block.gm5 == pytest.approx(9e-3)
     assert block.rl == pytest.approx(450.0, rel=1e-6)
     assert block.g_out == pytest.approx(12e-3, rel=1e-6)
+    assert block.g_s5 == pytest.approx(10.5e-3, rel=1e-6)
+    assert block.c_couple == pytest.approx(2.5e-12)
+
+
+# ============================================================================
+# Load and reference
+# ============================================================================
+
+def test_load_returns_through_the_reference():
+    # 3.5 nH against 2.5 pF at vref resonates at 1 / (2 pi sqrt(8.75e-21)),
+    # 1.7014 GHz, where OUT sees RL and Lout's 9.9 ohm alone: 1 / 59.9 ohm.
+    inductor = model.Inductor(3.5e-9, 9.9, 0.0)
+    frequency = 1 / (2 * np.pi * np.sqrt(3.5e-9 * 2.5e-12))
+    block = core(coupling(OUT, LOUT, 1 / 50.0), capacitance={(VREF, VREF): 2.5e-12})
+    (admittance,) = model.two_port(block, inductor, [frequency])
+    assert admittance[1, 1] == pytest.approx(1 / 59.9, rel=1e-6)
+
+
+def test_grounded_reference_leaves_lout_to_ground():
+    inductor = model.Inductor(3.5e-9, 9.9, 0.0)
+    block = core(coupling(OUT, LOUT, 1 / 50.0) | {(VREF, VREF): 1e6})
+    (admittance,) = model.two_port(block, inductor, [4.5e9])
+    expected = 1 / (50.0 + 9.9 + 2j * np.pi * 4.5e9 * 3.5e-9)
+    assert admittance[1, 1] == pytest.approx(expected, rel=1e-5)
 
 
 # ============================================================================
@@ -99,7 +148,7 @@ def test_named_parameters_read_back():
 def amplifier(gm_aux=1.0, **paths):
     """A transconductance from X to OUT large enough to bury the load's noise."""
     return core({(OUT, X): gm_aux, (OUT, OUT): 1e-3, (OUT, LOUT): -OPEN, (LOUT, OUT): -OPEN,
-                 (X, Y): -OPEN, (Y, X): -OPEN, (Y, Y): OPEN}, **paths)
+                 (X, Y): -OPEN, (Y, X): -OPEN, (Y, Y): OPEN, (VREF, VREF): 1.0}, **paths)
 
 
 # The load's noise, referred through a gain of about 60 dB, adds under 1e-4.
@@ -143,8 +192,83 @@ def test_core_gammas_set_the_device_noise():
     assert model.noise_factor(block, INDUCTOR, 4.5e9) > quiet
 
 
+def test_follower_noise_lands_at_s5():
+    # gamma 1.5 of gm5 = 6 mS puts 4kT x 9 mS at S5 alone, and none at OUT
+    block = core({(S5, S5): 10e-3, (OUT, OUT): 10e-3, (X, Y): -OPEN, (OUT, LOUT): -OPEN},
+                 follower=model.Path(-6e-3, 0.0, 0.0),
+                 capacitance=coupling(OUT, S5, 1e-6), temperature=300 - model.KELVIN_OFFSET)
+    block.gamma_follower = 1.5
+    sources = model.noise_sources(block, model.Inductor(3.5e-9, 9.9, 0.0), 4.5e9)
+    at_s5 = [density for vector, density in sources if vector[S5] == 1 and not np.any(np.delete(vector, S5))]
+    assert at_s5 == [pytest.approx(4 * model.BOLTZMANN * 300 * 9e-3, rel=1e-12)]
+
+
+# ============================================================================
+# Fixtures
+# ============================================================================
+
 def test_lin_resistance_gives_q_of_15():
-    assert 2 * np.pi * 4.5e9 * model.LIN / model.lin_resistance() == pytest.approx(15)
+    assert model.LIN_Q == pytest.approx(15, rel=1e-6)
+    assert 2 * np.pi * 4.5e9 * fixtures.LIN / model.lin_resistance() == pytest.approx(15, rel=1e-6)
+
+
+FIXTURE_DECK = """* source and load
+.param lin_h    = 2.2n
+.param rlin_ohm = {2 * 3.14159265 * 4.5e9 * lin_h / 20}
+
+.subckt input_network s1 rfin
+CDC    s1    s2    22p
+LIN    s2    s3    {lin_h}
+RLIN   s3    rfin  {rlin_ohm}
+CPAD   rfin  0     150f   ; pad and ESD
+.ends input_network
+
+.subckt mixer_load rfout
+CCM    rfout m1  4.7p
+RMIX   m1    0   1.5k
+CMIX   m1    0   330f
+.ends mixer_load
+"""
+
+
+def test_fixture_values_read_back(tmp_path):
+    path = tmp_path / "fixtures.sp"
+    path.write_text(FIXTURE_DECK)
+    elements = fixtures.read(path)
+    assert elements[("input_network", "cdc")] == pytest.approx(22e-12)
+    assert elements[("input_network", "lin")] == pytest.approx(2.2e-9)
+    # 2 pi 4.5 GHz 2.2 nH / 20 = 3.1102 ohm
+    assert elements[("input_network", "rlin")] == pytest.approx(3.1102, abs=1e-4)
+    assert elements[("input_network", "cpad")] == pytest.approx(150e-15)
+    assert elements[("mixer_load", "ccm")] == pytest.approx(4.7e-12)
+    assert elements[("mixer_load", "rmix")] == pytest.approx(1500.0)
+    assert elements[("mixer_load", "cmix")] == pytest.approx(330e-15)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("CPAD   rfin  0     150f", "CPAD   rfin  0     l50f"),
+    ("LIN    s2    s3    {lin_h}", "LIN    s2    s3    {lin_x}"),
+    ("RMIX   m1    0   1.5k", "RMIX   m1    0   1.5k  tc=0.001"),
+    (".ends mixer_load", ""),
+    ("{2 * 3.14159265", "{__import__('os') * 3.14159265"),
+])
+def test_unread_fixture_line_fails(tmp_path, old, new):
+    path = tmp_path / "fixtures.sp"
+    path.write_text(FIXTURE_DECK.replace(old, new))
+    with pytest.raises(MeasurementError):
+        fixtures.read(path)
+
+
+def test_missing_fixture_element_fails():
+    with pytest.raises(MeasurementError):
+        fixtures.element({("mixer_load", "rmix"): 1e3}, "mixer_load", "cmix")
+
+
+def test_spice_numbers():
+    assert fixtures.number("10p") == pytest.approx(10e-12)
+    assert fixtures.number("1meg") == pytest.approx(1e6)
+    assert fixtures.number("3.5nH") == pytest.approx(3.5e-9)
+    assert fixtures.number("4.5e9") == pytest.approx(4.5e9)
 
 
 # ============================================================================
@@ -152,7 +276,10 @@ def test_lin_resistance_gives_q_of_15():
 # ============================================================================
 
 def test_emf_of_one_volt_is_available_power_of_3_98_dbm():
-    assert model.emf_dbm(1.0) == pytest.approx(10 * np.log10(1 / 400 / 1e-3))
+    # 1 V peak EMF puts 0.5 V peak on a matched 50 ohm load: 0.25 / 100 = 2.5 mW,
+    # 3.9794 dBm. 0.2 V peak puts 0.1 V peak there: 0.01 / 100 = 0.1 mW, -10 dBm.
+    assert model.emf_dbm(1.0) == pytest.approx(3.9794, abs=1e-4)
+    assert model.emf_dbm(0.2) == pytest.approx(-10.0, abs=1e-9)
 
 
 def test_power_series_recovers_polynomial():
@@ -274,6 +401,23 @@ def test_charge_product_grows_with_its_frequency():
     assert model.iip2_dbm(block, INDUCTOR, first, second) == pytest.approx(model.emf_dbm(expected), abs=1e-9)
 
 
+def test_gate_charge_at_x_gives_its_intercept():
+    # q = 60 fF/V x^2 at X draws j w 60f x_a x_b at the sum frequency, which
+    # the network carries to OUT as a current drawn at X.
+    c1, q20 = 40e-3, 60e-15
+    block = amplifier(gm_aux=c1, aux=model.Path(c1, 0.0, 0.0))
+    block = model.Core(conductance=block.conductance, capacitance=block.capacitance, follower_gate=block.follower_gate,
+                       input_path=FLAT, aux_path=block.aux_path, follower_path=FLAT,
+                       input_gate_charge=model.Path(0.0, q20, 0.0))
+    first, second = 2.0e9, 2.5e9
+    tone_a, _ = model.transfer(block, INDUCTOR, first)
+    tone_b, _ = model.transfer(block, INDUCTOR, second)
+    wanted, impedance = model.transfer(block, INDUCTOR, first + second)
+    current = 2j * np.pi * (first + second) * q20 * tone_a[X] * tone_b[X]
+    expected = abs(wanted[OUT]) / abs(impedance[OUT, X] * current)
+    assert model.iip2_dbm(block, INDUCTOR, first, second) == pytest.approx(model.emf_dbm(expected), abs=1e-9)
+
+
 def test_tenfold_square_term_lowers_iip3_by_20_db():
     # With no cube term, IM3 comes only from the square term acting twice.
     low = amplifier(gm_aux=40e-3, aux=model.Path(40e-3, 5e-3, 0.0))
@@ -322,17 +466,18 @@ def test_settled_error_extrapolates_the_exponential():
 # ============================================================================
 
 def test_wrong_matrix_shape_fails():
+    # the four-node block of the DC-coupled follower
     with pytest.raises(MeasurementError):
-        model.Core(conductance=np.zeros((3, 3)), capacitance=np.zeros((4, 4)), follower_gate=np.zeros(4),
+        model.Core(conductance=np.eye(4), capacitance=np.zeros((4, 4)), follower_gate=np.zeros(4),
                    input_path=FLAT, aux_path=FLAT, follower_path=FLAT)
 
 
 def test_nan_in_matrix_fails():
-    conductance = np.eye(4)
+    conductance = np.eye(NODE_COUNT)
     conductance[1, 2] = np.nan
     with pytest.raises(MeasurementError):
-        model.Core(conductance=conductance, capacitance=np.zeros((4, 4)), follower_gate=np.zeros(4),
-                   input_path=FLAT, aux_path=FLAT, follower_path=FLAT)
+        model.Core(conductance=conductance, capacitance=np.zeros((NODE_COUNT, NODE_COUNT)),
+                   follower_gate=np.zeros(NODE_COUNT), input_path=FLAT, aux_path=FLAT, follower_path=FLAT)
 
 
 def test_nan_path_coefficient_fails():

@@ -1,6 +1,6 @@
 # ISOCAN
 
-ISOCAN is a hard-macro wideband low-noise amplifier for the 3.1 to 5.8 GHz receive path of a wireless microcontroller, in IHP SG13G2 with sg13_lv MOS devices, for a 1.14 to 1.26 V supply and -20 to 85 C. It is a thermal-noise-cancelling resistive-feedback LNA with complementary devices in both paths. A current-reuse inverter (M1, M2 with Rf) sets the input match, and a complementary common-source pair (M3, and M4 under its cascode M4c) senses the input node, its balance held by a slow servo on M4's gate. A source follower (M5) senses the far side of Rf, and both paths sum into a load of rppd and rhigh units in series with the output inductor, so the noise of the input devices cancels at the output. The follower's gm is set against the aux pair's for that cancellation, and the ac bench prints what is left of the input devices' noise at the output at 3.1, 4.5 and 5.8 GHz. A beta-multiplier reference with start-up biases the core through currents, power-down switches hold every bias node at a rail, and a SystemVerilog sequencer runs the fast-charge and raises READY at a fixed count of clock cycles.
+ISOCAN is a hard-macro wideband low-noise amplifier for the 3.1 to 5.8 GHz receive path of a wireless microcontroller, in IHP SG13G2 with sg13_lv MOS devices, for a 1.14 to 1.26 V supply and -20 to 85 C. It is a thermal-noise-cancelling resistive-feedback LNA with complementary devices in both paths. A current-reuse inverter (M1, M2 with Rf) sets the input match, and a complementary common-source pair (M3, and M4 under its cascode M4c) senses the input node, its balance held by a slow servo on M4's gate. A source follower (M5) senses the far side of Rf and reaches the output through a coupling capacitor, with its own current sink mirrored from the aux replica. Both paths sum into an rsil load in series with the output inductor, returned to an on-chip reference that the servo holds the output to, so the noise of the input devices cancels at the output. The follower's gm is set against the aux pair's for that cancellation, and the ac bench prints what is left of the input devices' noise at the output at 3.1, 4.5 and 5.8 GHz. A beta-multiplier reference with start-up biases the core through currents, power-down switches hold every bias node at a rail, and a SystemVerilog sequencer runs the fast-charge and raises READY at a fixed count of clock cycles.
 
 The LNA core (isocan_lna) and the bias block (isocan_bias) are drawn and extracted, and every bench of the macro runs on their extracted netlists with wire capacitance. The sequencer stays a synthesised netlist of kit cells on its schematic.
 
@@ -13,7 +13,7 @@ The LNA core (isocan_lna) and the bias block (isocan_bias) are drawn and extract
                    |     |   isocan_lna   M1/M2 + Rf ---------> Y        |
                   pad    |                M3/M4 on X, servo on M4 -+     |
                  100 fF  |                M5 follower on Y --------+---> RFOUT --> mixer
-                         |                RL + isocan_lout to VSS        |    200 fF || 1 kohm
+                         |                RL + isocan_lout to vref       |    200 fF || 1 kohm
                          |        ^ bias currents     ^ en fc            |
                          |   isocan_bias   beta multiplier, start-up     |
                          |        ^ en fc                                |
@@ -28,7 +28,7 @@ The macro has the pins below. The DC levels are those of `make op` (doc/op.md, s
 
 | Pin | Direction | Function |
 |---|---|---|
-| RFIN | in | RF input at the pad, DC level 0.74 to 0.77 V (needs an off-chip DC block) |
+| RFIN | in | RF input at the pad, DC level 0.71 to 0.76 V (needs an off-chip DC block) |
 | RFOUT | out | RF output to the mixer, DC level 0.35 to 0.41 V, AC-coupled by the mixer |
 | PD | in | power-down, high active, asynchronous |
 | CLK | in | 40 MHz clock, may stop during power-down |
@@ -112,7 +112,7 @@ make creates the Python environment in .venv, builds the sequencer's netlist fro
 
     make test
 
-CI runs both through `make check` in `.ci/run`, which then prints signoff/pending. One bench at one corner runs with `PATH=$PWD/.venv/bin:$PATH signoff sim signoff/isocan.toml BENCH --corner tt`, for BENCH in ac, noise, sp, twotone, wake, pd, bias, servo, model, rules and magic_drc. The logic and flow benches have no corner of their own and run with `signoff sim signoff/isocan.toml logic` and `signoff sim signoff/isocan.toml flow`.
+CI runs both through `make check` in `.ci/run`, which then prints signoff/pending. One bench at one corner runs with `PATH=$PWD/.venv/bin:$PATH signoff sim signoff/isocan.toml BENCH --corner tt`, for BENCH in ac, noise, sp, wake, pd, bias, servo, model, rules and magic_drc. The model bench also runs the transistors' two-tone at each corner, and `signoff sim benches/twotone.toml twotone --corner tt` runs the same two-tone alone. The logic and flow benches have no corner of their own and run with `signoff sim signoff/isocan.toml logic` and `signoff sim signoff/isocan.toml flow`.
 
 Three targets serve the datasheet and system work outside CI. `make model` runs the model bench at the five corners and writes the model's two-port as Touchstone files in build/model. `make flow` places and routes the sequencer alone, in build/flow. `make datasheet` draws the datasheet's plots (doc/datasheet_*.png) and writes its tables and the results table above from a finished sign-off run, build/signoff/isocan unless DATASHEET_RUN names another; it never starts a run itself.
 

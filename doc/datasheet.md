@@ -4,9 +4,9 @@ ISOCAN is a wideband low-noise amplifier for the 3.1 to 5.8 GHz receive path, de
 
 ## 1. Design and operation
 
-The amplifier is a thermal-noise-cancelling resistive-feedback LNA with complementary devices in both paths, after "A Wideband Low-Noise Amplifier with Complementary Transistors" (sections 2 and 3). A current-reuse inverter (M1 and M2 with the feedback resistor Rf) sets the input match. A complementary common-source pair (M3, and M4 under its cascode M4c) senses the input node X, and a source follower (M5) senses the inverter's output Y. Both paths sum at RFOUT into a load of rppd and rhigh units (RL) in series with the output inductor (Lout), so the channel noise of M1 and M2, which appears with the same sign at X and Y, cancels at the output while the signal adds. The follower's gm is set against the aux pair's for that cancellation, which needs (gm3 + gm4)/gm5 = |1 + Rf/Zs(X)| with Zs(X) everything from X to ground but Rf.
+The amplifier is a thermal-noise-cancelling resistive-feedback LNA with complementary devices in both paths, after "A Wideband Low-Noise Amplifier with Complementary Transistors" (sections 2 and 3). A current-reuse inverter (M1 and M2 with the feedback resistor Rf) sets the input match. A complementary common-source pair (M3, and M4 under its cascode M4c) senses the input node X and drives RFOUT, and a source follower (M5) senses the inverter's output Y and reaches RFOUT through a 2.5 pF coupling capacitor. Both paths sum at RFOUT into RL (rsil, 50 ohm) in series with the output inductor Lout (3.5 nH), which return to an on-chip reference, vref. The channel noise of M1 and M2, which appears with the same sign at X and Y, cancels at the output while the signal adds. Cancellation needs (gm3 + gm4)/gm5 = |1 + Rf/Zs(X)|, with Zs(X) everything from X to ground but Rf.
 
-The design departs from the reference in four places. The aux PMOS has a cascode, which removes the Miller capacitance of the aux pair from X and makes the pair's currents independent of V(RFOUT). A slow servo steers M4's gate so that V(RFOUT) equals a replica of the follower, which keeps I4 equal to I3. The follower's output admittance loads RFOUT and sets most of the gain. The pole at Y lies inside the band (near 4.3 GHz on the extracted core at ss_hot), so the gain falls by about 4 dB across the band, which an 8 nH Lout in series with RL partly lifts at the band edge.
+The design departs from the reference in four places. The aux PMOS has a cascode, whose gate sits on a tap of the reference string, which keeps the aux pair's Miller capacitance off X. A slow servo steers M4's gate until V(RFOUT) equals vrs, a copy of vref from a second string, so the aux pair's currents balance and RL carries almost no DC. The follower sinks its current into its own mirror, fed from the aux replica, so I5 tracks I3 over the corners and RFOUT's level is the servo's. RL with Lout peaks the output node near 5.8 GHz, so the gain is flat within about 1.6 dB across the band and falls off below it. The voltage windows record (doc/windows.md) gives the DC level, swing and room of every node that carries the signal, and the reasons for this topology.
 
 A beta-multiplier reference with a start-up circuit feeds every branch through mirrored currents. In power-down every bias node is held at a rail. The wake-up sequencer releases the bias two clock cycles after PD falls, shorts the bias filters for four cycles (fast-charge) and raises READY twelve cycles after the enable.
 
@@ -16,7 +16,7 @@ The macro has the pins below. The DC levels are those of the operating-point rec
 
 | Pin | Direction | Function |
 |---|---|---|
-| RFIN | in | RF input at the pad, DC level 0.74 to 0.77 V, needs an off-chip DC block |
+| RFIN | in | RF input at the pad, DC level 0.71 to 0.76 V, needs an off-chip DC block |
 | RFOUT | out | RF output to the mixer, DC level 0.35 to 0.41 V, AC-coupled by the mixer |
 | PD | in | power-down, high active, asynchronous |
 | CLK | in | 40 MHz clock, may stop during power-down |
@@ -39,7 +39,7 @@ The macro is specified over the conditions below. The five corners of every tabl
 
 ## 4. Application circuit
 
-The source drives RFIN through a DC block of 10 pF and an off-chip series inductor Lin of 1.2 nH (Q = 15 at 4.5 GHz), which tunes out the input capacitance of the core and of the 100 fF pad. RFOUT feeds the mixer through its own 10 pF coupling capacitor. Every gain in this datasheet is 2 V(RFOUT) over the source EMF, with this source, Lin, pad and load.
+The source drives RFIN through a DC block of 10 pF and an off-chip series inductor Lin of 1.05 nH (Q = 15 at 4.5 GHz), which tunes out the input capacitance of the core and of the 100 fF pad. RFOUT feeds the mixer through its own 10 pF coupling capacitor. Every gain in this datasheet is 2 V(RFOUT) over the source EMF, with this source, Lin, pad and load.
 
 PD is the sequencer's only reset, so PD must be held high while the supplies ramp. CLK may stop while PD is high, and must run from the release of PD until READY has risen.
 
@@ -130,7 +130,7 @@ The plots below show the gain, the noise figure and the input reflection across 
 
 ## 9. Operating points
 
-The operating point of every RF device at the five corners is tabled in the operating-point record (`make op`, run on the schematic, not on the extracted netlists). V(RFOUT) is set by a replica of 1.5 load units, so it sits at 0.35 to 0.41 V. Every device keeps at least 50 mV of vds above its vdss at every corner except M4c at ff_hot (31 mV, its gm 0.920 of its value with 100 mV more vds). There the window between M3's and M4c's needs is 90 mV, and every recorded attempt moved the shortfall to M4 at ss_hot, so it stands on the pending list. The DC levels of RFIN and RFOUT in section 2 come from the same record.
+The operating point of every RF device at the five corners, and at 1.14 V for tt, ff_cold and ff_hot, is tabled in the operating-point record (`make op`, run on the schematic, not on the extracted netlists). V(RFOUT) follows vref, 0.31 of VDDA, so it sits at 0.355 to 0.404 V. Every RF device keeps at least 53 mV of vds above its vdss at every corner and at 1.14 V (M4c at ff_hot). M4c's gm with 100 mV more vds is 0.926 to 0.949 of its value, under the 0.95 that the record asks, at every corner, and stands on the pending list. The DC levels of RFIN and RFOUT in section 2 come from the same record.
 
 ## 10. Behavioural model
 

@@ -311,7 +311,7 @@ The drawn sizes keep M4c at L = 0.13 um, and M4c at ff_hot stays on the pending 
 
 ## 35. IIP3 of the transistors under 0 dBm
 
-The two-tone bench gives IIP3 of -1.0 dBm at tt and -0.27 to -2.12 dBm over the corners on the extracted core as drawn before the resizing, and -4.44 dBm at tt on the schematic of the resized core (twotone bench; tones at 4.4 and 4.5 GHz, weaker product), against the goal of 0 dBm.
+The two-tone bench gives IIP3 of -1.0 dBm at tt and -0.27 to -2.12 dBm over the corners on the extracted core as drawn before the resizing, and -4.44 dBm at tt on the schematic of the resized core (twotone bench; tones at 4.4 and 4.5 GHz, lower of the two intercepts), against the goal of 0 dBm.
 
 Cause: the aux pair and the input stage take the whole swing of X, and the follower's gain puts V(OUT) where the uncascoded M3 has little vds to spare. The lower V(OUT) that M4c needs (finding 34) costs M3 more of it. On the schematic before the resizing, the replica change alone moved IIP3 from -2.77 to -3.22 dBm and IIP2 from 5.95 to 16.7 dBm.
 
@@ -339,3 +339,62 @@ Attempts, `signoff sim` of the ac and sp benches on edited copies of the schemat
 - Lout of 6, 9, 12 and 15 nH in place of 3 nH: 11.4, 11.5, 11.6 and 11.7 dB at ss_hot. RL of about 790 ohm sets the output branch, so Lout peaks the band edge only a little, but it costs nothing else.
 
 Fix: Lout of 8 nH at Q = 10 with 40 fF of winding capacitance, taken high for a spiral of that size. Extracted, the band gain at ss_hot is 10.70 dB, with S11, mu and mu' unchanged to within 0.01 (`signoff sim signoff/isocan.toml ac sp` at five corners). The drawn spiral must keep that Q and its self-resonance above about 9 GHz, which the drawing of the whole macro checks.
+
+## 37. Servo overshoot once OUT left the follower
+
+With the follower AC-coupled and RL returned to the reference, the balance servo overshot by 0.42 to 0.68 over the corners with the earlier tail (servo bench, schematic, probe runs on an edited copy that were not kept).
+
+Cause: the follower's 1/gm5 had loaded OUT at DC. Without it OUT's DC impedance is RL and Lout into a stiff reference, about four times higher, so the loop gain and the crossover rose by about that factor against the same sense-filter pole.
+
+Fix: the tail MST became 2 um by 8 um (one finger), which lowers the pair's gm. The overshoot is at most 0.168 (ff_cold), the settling at most 125 ns (ss_hot) and the step 99.5 to 99.7 uA at five corners (`signoff sim signoff/isocan.toml servo --schematic`, copy of the final schematic).
+
+## 38. IIP3 on the new output topology
+
+The new topology gives IIP3 of -3.03 dBm at tt on the schematic (`signoff sim signoff/isocan.toml twotone --corner tt --schematic`), against 0 dBm asked and -3.08 dBm extracted before the change.
+
+Cause: the windows at OUT and Y are still narrower than the two-tone peak (voltage windows record, section 4). M3's room at OUT is 54 to 137 mV against a peak of 153 to 165 mV, and M2's at Y is 58 to 142 mV against 174 to 189 mV.
+
+Attempts on the new topology, twotone bench at tt on edited copies of the schematic (--schematic):
+- M4 of 56 fingers: -3.14 dBm. M4 of 80 fingers: -2.93 dBm.
+- M3 of 40 fingers: -3.24 dBm, with the band gain up 0.07 dB.
+- M2 of 40 fingers: -3.36 dBm.
+- RL of 33 ohm (3 um by 12 um), less swing at OUT: -3.46 dBm.
+- Rf of 60 um (about 430 ohm), less swing at Y: -2.19 dBm, at the cost of |A1| and R_in.
+
+None reaches 0 dBm. The row stays on the pending list with the sign-off run's figure.
+
+## 39. S11 at the fast corners after the flatter response
+
+Lout of 3.5 nH with RL of 50 ohm flattened the band (tilt 1.78 dB at tt against 3.84 dB with 8 nH and 100 ohm at Rf of 92 um) and raised the band's lowest gain by about 0.6 dB, but S11 rose to -7.68 dB at ff_hot and -7.77 dB at ff_cold (sp bench, schematic, Rf 90 um), against the -8 dB the core keeps.
+
+Cause: the gain from X to OUT at 5.8 GHz rose, and M3's Cgd from X to OUT is not cascoded, so its Miller term at X rose with it. At the fast corners rsil is lowest, so R_in is lowest and the match at 5.8 GHz was already the tightest. Lower Rf alone (84 and 80 um) left the fast corners at -7.8 dB.
+
+Fix: Rf of 78 um (555 ohm) with Lin of 1.05 nH in place of 1.2 nH. S11 is at most -8.29 dB at every corner (ff_hot) and -8.56 dB at ss_hot, from a grid of Rf 76 and 80 um against Lin of 1.0, 1.05 and 1.1 nH (sp bench on copies of the run decks, schematic, five corners). Lin belongs to the application circuit, and the datasheet gives the new value.
+
+## 40. M2 and M3 under the margin at 1.14 V
+
+At ff_hot with VDDA at 1.14 V, M3 kept 48 mV and M2 49 mV above vdss (`make op`, schematic, with the new topology), while every device kept 50 mV at the corners' own supplies.
+
+Cause: V(X) and V(Y) are set by M1 against I1, and at 1.14 V both M2's room under VDDA and M3's gate drive are the smallest.
+
+Fix: M1 of 19 fingers lowers V(X) by 7 to 9 mV. M3 then keeps 54 mV and M2 58 mV, but M4c at ff_hot and 1.26 V fell to 49 mV, so the tap of M4c's gate moved up by 0.6 um of rppd (about 4.7 mV) with the string above it shortened by as much, which leaves vref where it was. Every RF device keeps at least 53 mV at every corner and at 1.14 V (`make op`).
+
+Earlier attempts on the new topology, from op probe runs on edited copies that were not kept: M4c of 140 fingers took M4 at ss_hot to 22 mV; M3 of 38 and M4 of 76 fingers left M4 at ss_hot at 49 mV and raised S11.
+
+## 41. Follower current against the cancellation
+
+With the follower's sink on the aux replica, the residual at 4.5 GHz was -15.8 dB at tt and -11.4 dB at ss_hot with Rf of 790 ohm, and the band's lowest gain was 10.94 dB at ss_hot (ac bench, schematic).
+
+Attempts, ac and sp benches on edited copies of the schematic at tt and ss_hot (--schematic), with Rf of 88 um:
+- M6 of 16 fingers: -19.7 dB at tt and -14.6 dB at ss_hot, gain 10.75 dB at ss_hot.
+- M6 of 20 fingers: -14.3 and -11.0 dB. M6 of 24 fingers: -11.4 and -9.1 dB. M6 of 32 fingers: -8.5 and -7.0 dB, for at most 0.16 dB of gain.
+- M5 of 14 fingers, with Rf of 92 um: -29.5 and -17.9 dB, gain unchanged, S11 0.26 dB worse at tt.
+- RL of 220 and 100 ohm, in probe runs that were not kept: 100 ohm gave 0.19 dB more gain at ss_hot.
+
+More follower current over-weights the follower path and costs the cancellation for little gain, because the band's lowest gain is set by OUT's capacitance. M6 stays at 16 fingers (I5 = I3 / 8.5) and M5 at 22. With the final sizes the residual at 4.5 GHz is -11.3 dB at ff_cold and -14.3 dB at ss_hot on the schematic, and at most -8.4 dB at 3.1 and 5.8 GHz at every corner.
+
+## 42. Lout's self-resonance and the two-tone figures
+
+Lout's 40 fF was typed, and with 8 nH put its self-resonance near 8.9 GHz, where the band's second harmonic lands.
+
+Check: on the new core at tt, the twotone bench with 51 fF added across Lout (self-resonance at 8.9 GHz) gives IIP3 of -2.96 dBm and IIP2 of 6.05 dBm, against -3.03 and 5.79 dBm with the 3.5 nH Lout's own 13.5 GHz (`signoff sim signoff/isocan.toml twotone --corner tt --schematic` on an edited copy). The self-resonance does not set IM3. The drawn spiral's model will replace the typed capacitance.
