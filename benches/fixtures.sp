@@ -2,7 +2,7 @@
 * fixtures.sp : source, input network and mixer load
 * ============================================================================
 
-.param lin_h    = 1.05n
+.param lin_h    = 1.2n
 .param rlin_ohm = {2 * 3.14159265 * 4.5e9 * lin_h / 15}
 
 * ----------------------------------------------------------------------------

@@ -125,7 +125,9 @@ op
 def charge_loops(control, node, probe, name, expression=None):
     """Small-signal runs over a coarser grid, driving the control and then the
     node, for the reactive current at the path's node. With an expression,
-    the probe is a vector made of it after each run."""
+    the probe is a vector made of it after each run. Each run's plot is
+    destroyed once written, because ngspice keeps every plot, and on the
+    extracted netlists in mismatch samples the plots grew past 6 GB."""
     points = " ".join(f"{value:.4f}" for value in charge_points())
     made = f"let {probe} = {expression}\n" if expression else ""
     runs = []
@@ -136,6 +138,7 @@ def charge_loops(control, node, probe, name, expression=None):
                     f"let du = $u\n"
                     f"let dw = $w\n"
                     f"wrdata charge_{name}_{'control' if source == control else 'node'}.dat {probe} du dw\n"
+                    f"destroy all\n"
                     f"alter @{source}[acmag] = 0")
     return f"""* charge of the {name} path
 unset appendwrite

@@ -279,7 +279,7 @@ The resized core was read by two reviewers, one on the circuit (X1 to X7) and on
    * - X1
      - IIP3 of -3.08 dBm at tt, extracted. At -25 dBm a tone RFOUT and Y swing further than M3's, M4c's and M2's rooms.
      - blocks the IIP3 row
-     - OUT's level was freed from the follower, which now reaches OUT through CC6 with its own sink, and RL and Lout return to vref. A lower Rf and a flatter response cut the swing at Y from 210 to 184 mV and at OUT from 188 to 165 mV at tt. The rooms still do not hold the peak, and six attempts on the new topology gave -2.19 to -3.46 dBm at tt (finding 38).
+     - OUT's level was freed from the follower, which now reaches OUT through CC6 with its own sink, and RL and Lout return to vref. A lower Rf cut the swing at Y from 210 to 183 mV at tt, and OUT swings 181 mV against 188 mV. The rooms still do not hold the peak, and six attempts on the new topology gave -2.19 to -3.46 dBm at tt (finding 38).
      - Row twotone_iip3 at every corner, on the pending list with its figure. Voltage windows record, sections 2 and 4.
    * - X2
      - Transistor IIP2 of +2.5 dBm at tt, and the gain at 2.0 to 2.5 GHz above the band's.
@@ -294,7 +294,7 @@ The resized core was read by two reviewers, one on the circuit (X1 to X7) and on
    * - X4
      - The aux replica burns 1.3 mW to preset a gate.
      - wastes power
-     - M3R and M4R are a 34th of M3 and M4 (1 and 2 fingers), 129 uA at tt against 1071 uA.
+     - M3R and M4R are a 17th of M3 and M4 (2 and 4 fingers), with a cascode M4CR so that the preset lands near M4's final gate voltage, 256 uA at tt against 1071 uA (finding 44).
      - `make op` (the replica's current), power row.
    * - X5
      - M4c caps V(OUT), keeps 31 mV over vdss at ff_hot and misses its gm test at every corner.
@@ -304,7 +304,7 @@ The resized core was read by two reviewers, one on the circuit (X1 to X7) and on
    * - X6
      - RL is not the specification's rsil, and no file says why.
      - departs from the specification
-     - RL is one rsil resistor of 50 ohm (2 um by 12 um). The replica that had needed rppd is gone, because OUT's level now comes from vref.
+     - RL is one rsil resistor of 25 ohm (4 um by 12 um). The replica that had needed rppd is gone, because OUT's level now comes from vref.
      - Netlist and datasheet, section 1.
    * - X7
      - mu' has its minimum at the sweep's edge, and Lout's typed 40 fF puts its self-resonance at 8.9 GHz.
@@ -379,5 +379,5 @@ Section 12 of the architecture was read by one reviewer before it was built, by 
    * - Z3
      - A follower whose source is OUT cannot give OUT its room at ss_cold.
      - blocks linearity
-     - The follower is AC-coupled with its own sink, and RL and Lout return to vref. The servo's tail was cut for the higher DC impedance at OUT. vref needs no fast-charge, because its string and 2.5 pF settle within about 4 ns. V(OUT) is 0.355 V at ss_cold, under the 0.42 V of section 12.1, because vref is a fixed fraction of VDDA.
+     - The follower is AC-coupled with its own sink, and RL and Lout return to vref. The servo's tail was cut for the higher DC impedance at OUT. vref needs no fast-charge, because its string and 2.5 pF have a time constant of about 4 ns, and the wake-up is limited by the aux pair's balance instead (finding 44). V(OUT) is 0.355 V at ss_cold, under the 0.42 V of section 12.1, because vref is a fixed fraction of VDDA.
      - Servo rows at five corners, `make op`, wake rows at every corner.

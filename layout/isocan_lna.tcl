@@ -18,9 +18,9 @@ load isocan_lna
 set mos_table {
        M1         nmos   2      0.13   19
        M3         nmos   2      0.13   34
-       M3R        nmos   2      0.13   1
+       M3R        nmos   2      0.13   2
        M5         nmos   2      0.13   22
-       M6         nmos   2      0.5    15
+       M6         nmos   2      0.5    16
        M6R        nmos   2      0.5    2
        MSLA       nmos   2      2      2
        MSLB       nmos   2      2      2
@@ -39,8 +39,8 @@ set mos_table {
        M2         pmos   2      0.13   34
        MD2        pmos   2      0.13   1
        M4         pmos   2      0.13   68
-       M4R        pmos   2      0.13   2
-       M4CR       pmos   2      0.13   4
+       M4R        pmos   2      0.13   4
+       M4CR       pmos   2      0.13   8
        MP5        pmos   2      0.13   1
        M4C        pmos   2      0.13   100
        MSA        pmos   2      1      8
@@ -72,7 +72,7 @@ set res_table {
        RS         rppd   0.5    38     1
        RPB        rppd   0.5    38     1
        RB5        rppd   0.5    38     1
-       RL         rsil   2      12     1
+       RL         rsil   4      12     1
        RA         rppd   5      108    2
        RB         rppd   5      41.4   1
        RC         rppd   5      5.2    1
@@ -206,7 +206,11 @@ proc centre {name x y} {
 
 # RF devices keep one gate bus only, on the side of their gate pads
 array set gate_side {M1 1 M3 1 M2 1 M4 1 M5 -1 M4C -1}
-set rf_cover 60
+
+# Contact strips cover only part of the RF fingers and of the follower's
+# sink, which cuts the coupling between their source and drain columns. M6R
+# keeps M6's cover for the mirror.
+array set diff_cover {M1 30 M3 20 M2 30 M4 30 M5 30 M4C 20 M6 30 M6R 30}
 
 # A transistor is placed by the left edge of its active area and its centre
 # line. Even contact columns are its source, odd ones its drain.
@@ -237,7 +241,7 @@ proc mos {name kind x yc {fingers 0} {full 0}} {
         if {$side > 0} { set botc 0 } else { set topc 0 }
         set shift [expr {($type eq "nmos" ? 0.095 : 0.03) * $side}]
     }
-    set cover [expr {[info exists gate_side($kind)] ? $::rf_cover : 100}]
+    set cover [expr {[info exists ::diff_cover($kind)] ? $::diff_cover($kind) : 100}]
     magic::gencell sg13g2::sg13_lv_$type $name w $w l $l nf $nf guard 0 topc $topc botc $botc \
         conn_gates 1 viagate 100 viasrc $source viadrn $drain diffcov $cover doports 0
     if {$nf == 1} {
@@ -254,7 +258,7 @@ proc mos {name kind x yc {fingers 0} {full 0}} {
         for {set k 0} {$k <= $nf} {incr k} {
             set xk [expr {$x + 0.15 + $k * $pitch}]
             set side [expr {$k % 2 == 0 ? 1 : -1}]
-            rect m1 [expr {$xk - 0.13}] [expr {$yc + $side * 0.5}] [expr {$xk + 0.13}] [expr {$yc + $side * 0.78}]
+            rect m1 [expr {$xk - 0.13}] [expr {$yc + $side * 0.1}] [expr {$xk + 0.13}] [expr {$yc + $side * 0.78}]
         }
     }
     set dev($name) [dict create type $type w $w l $l nf $nf x0 $x x1 [expr {$x + $active}] yc $yc pitch $pitch]
@@ -286,12 +290,19 @@ proc yc {name} {
     return [dict get $dev($name) yc]
 }
 
-# Source and drain bands on Metal3 over a multi-finger device
+# Source and drain bands on Metal3 over a multi-finger device. The drain
+# bands of the RF devices stop at their outer drain columns, because a band
+# end past them adds only capacitance.
+set short_drains {M2A M2B M3A M3B M4C M5 M6A M6B}
 proc bands {name} {
     set yc [yc $name]
     set nf [last $name]
+    lassign [list 0 $nf] first final
+    if {$name in $::short_drains} {
+        lassign [list 1 [expr {$nf - 1 + $nf % 2}]] first final
+    }
     hwire m3 [expr {$yc + 0.5}] [col $name 0] [col $name $nf]
-    hwire m3 [expr {$yc - 0.5}] [col $name 0] [col $name $nf]
+    hwire m3 [expr {$yc - 0.5}] [col $name $first] [col $name $final]
     for {set k 0} {$k <= $nf} {incr k} {
         cut [col $name $k] [expr {$k % 2 == 0 ? $yc + 0.5 : $yc - 0.5}] 2
     }
@@ -369,8 +380,8 @@ proc dummy {name type x yc {l 0.13}} {
     return $x1
 }
 
-# Single-finger replica with its gate taken beside its drain: the bottom
-# gate pad is carried past the drain column, so the gate and drain risers
+# Small replica with its gate taken beside its first drain: the bottom
+# gate pad is carried past that drain column, so the gate and drain risers
 # keep a full Metal4 space.
 proc side_gate {name} {
     set yg [gate_y $name -1]
@@ -614,7 +625,7 @@ set stack_x  [expr {$x_rf2 + 2.5}]
 set group_x  [expr {$stack_x + 0.75}]
 
 # channels, each a list of tracks from the bottom, and the row centres
-set top [channel C0 1.0 {g5 - s5 vdd5 lout enb fcb xr vdda n6 rfoot rsf}]
+set top [channel C0 1.0 {s5 - g5 - vdd5 lout enb fcb xr vdda n6 rfoot rsf}]
 set yc_n2 [expr {$top + 2.7}]
 set top [channel C1 [expr {$yc_n2 + 2.05}] {vss en fc enb fcb vdda - - rfout - xr b4 oa g4s}]
 set yc_n1 [expr {$top + 2.0}]
@@ -755,11 +766,13 @@ group_ring psc $m5_left $m5_right $yc_n2
 dummy_tie DN5L 0 [expr {$m5_left - 0.75}]
 dummy_tie DN5R 2 [expr {$m5_right + 0.75}]
 
+# s5 and vdd5 risers stand at least three columns apart, with a g5 riser
+# between most pairs
 bands M5
-for {set k 0} {$k <= [last M5]} {incr k 4} {
+for {set k 0} {$k <= [last M5]} {incr k 8} {
     hook s5 [col M5 $k] [source_y M5] C0
 }
-for {set k 1} {$k <= [last M5]} {incr k 4} {
+for {set k 5} {$k <= [last M5]} {incr k 8} {
     hook vdd5 [col M5 $k] [drain_y M5] C0
 }
 for {set k 3} {$k < [last M5]} {incr k 8} {
@@ -786,25 +799,13 @@ set xd [col M6R 1]
 gate_pad M6R $xd 1
 link $xd $y_n6 [drain_y M6R]
 hook n6 $xd [drain_y M6R] C0
+# one s5 riser per half, from the middle drain column
 foreach name {M6A M6B} {
-    for {set k 1} {$k <= [last $name]} {incr k 2} {
-        hook s5 [col $name $k] [drain_y $name] C0
-    }
+    set k [expr {[last $name] / 2}]
+    hook s5 [col $name [expr {$k | 1}]] [drain_y $name] C0
 }
 
-# ----------------------------------------------------------------------------
-# RL, its head on the OUT track
-# ----------------------------------------------------------------------------
-lassign $rspec(RL) kind w l
-set x_rl [expr {$m6_right + 3.0}]
-set y_rl [expr {$track(C1,rfout) - $l / 2.0 - 0.2}]
-resistor RL $kind $w $l $x_rl $y_rl
-via $x_rl $track(C1,rfout) 2 0.4
-extend C1,rfout $x_rl
-set y_lout [res_end $kind $l $y_rl -1]
-via $x_rl $y_lout 2 0.4
-hook lout $x_rl $y_lout C0
-set right_edge [expr {$x_rl + 2.0}]
+set right_edge [expr {$m6_right + 2.0}]
 
 # ============================================================================
 # N1: input and aux NMOS side by side, aux replica between the M3 halves
@@ -819,25 +820,19 @@ group_ring psc $group_x $n1_right $yc_n1
 foreach name {M1 M3A M3R M3B} { bands $name }
 band_to_strips [expr {$yc_n1 + 0.5}] [expr {$group_x - 0.75}] [expr {$n1_right + 0.75}]
 
-# X: one gate line over M1 and both M3 halves
+# X: one gate line over M1 and both M3 halves, up to the last gate pad
 foreach name {M1 M3A M3B} {
     for {set k 2} {$k < [last $name]} {incr k 4} {
         gate_pad $name [col $name $k] 1
+        set x_end [col $name $k]
     }
 }
 set y_x [gate_y M1 1]
-hwire m3 $y_x [col M1 0] [col M3B [last M3B]]
+hwire m3 $y_x [col M1 0] $x_end
 
 # aux replica gate and drain
 hook xr [side_gate M3R] [gate_y M3R -1] C1
 hook b4 [col M3R 0] [drain_y M3R] C1
-
-# OUT: M3 drains down to the follower track
-foreach name {M3A M3B} {
-    for {set k 1} {$k <= [last $name]} {incr k 4} {
-        hook rfout [col $name $k] [drain_y $name] C1
-    }
-}
 
 # servo load pair and its footer in their own ring
 set x [expr {$n1_right + 1.5}]
@@ -891,11 +886,8 @@ set previous -100
 for {set k 1} {$k <= [last M4C]} {incr k 2} {
     set xk [col M4C $k]
     set clear [expr {$xk - $previous > 1.5 && $k % 8 != 5}]
-    foreach other $cuts(C1,rfout) {
-        if {abs($other - $xk) < 0.6} { set clear 0 }
-    }
     foreach name {M3A M3B} {
-        if {$clear && $xk > [col $name 0] + 0.3 && $xk < [col $name [last $name]] - 0.3} {
+        if {$clear && $xk > [col $name 1] - 0.05 && $xk < [col $name [last $name]] - 0.3} {
             link $xk [drain_y $name] [drain_y M4C]
             set previous $xk
         }
@@ -913,6 +905,24 @@ for {set k 5} {$k < [last M4C]} {incr k 8} {
         hook g4c $xk [gate_y M4C -1] C2
     }
 }
+
+# ----------------------------------------------------------------------------
+# RL, its head on the OUT track
+# ----------------------------------------------------------------------------
+# The OUT landing stands under the end of M4C's drain band and RL just right
+# of it, so the OUT track from RL to RS stays short and the landing keeps
+# off RL's body.
+set x_land [expr {[col M4C [expr {[last M4C] - 1}]] - 0.3}]
+lassign $rspec(RL) kind w l
+set x_rl [expr {max($m6_right + 2.0, $x_land + 1.3) + $w / 2.0}]
+set y_rl [expr {$track(C1,rfout) - $l / 2.0 - 0.2}]
+resistor RL $kind $w $l $x_rl $y_rl
+via $x_rl $track(C1,rfout) 2 0.4
+extend C1,rfout $x_rl
+set y_lout [res_end $kind $l $y_rl -1]
+via $x_rl $y_lout 2 0.4
+hook lout $x_rl $y_lout C0
+set right_edge [expr {max($right_edge, $x_rl + $w / 2.0 + 1.0)}]
 
 # ============================================================================
 # Pb: input PMOS with its mirror diode, aux PMOS with its replicas
@@ -1296,11 +1306,10 @@ top_lead CG4C g4c $spine(g4c)
 # The CC6 plates take the space under the follower up to the CSV column,
 # which stands right of RS, so RS and that column are placed first. RB5 and
 # CC5 stand left of the CC6 plates.
-set x_land [expr {$x_rl + 1.5}]
 lassign $rspec(RS) kind w l
 set y_rs $track(C1,rfout)
 set yc_rs [expr {$y_rs + $l / 2.0 + 0.24}]
-set x_rs [expr {max($x_land + 1.5, $sl_right, $nd_right, $well_right - 1.5) + 4.0}]
+set x_rs [expr {max($x_rl + [lindex $rspec(RL) 1] / 2.0 + 4.0, $sl_right + 4.0, $nd_right + 4.0, $well_right + 1.0)}]
 set x_rs [free_x $x_rs [res_end $kind $l $yc_rs 1] $track(C6,sen) 0.1]
 set x_csv [expr {max($x_cap, $x_rs + 2.0)}]
 lassign $cspec(CC6B) w l
@@ -1354,14 +1363,15 @@ foreach {net xr} [list g5 $x_rb1 vdda $x_rb2] {
 # ----------------------------------------------------------------------------
 # CC6 plates under the follower
 # ----------------------------------------------------------------------------
-# Each bottom plate rises into the s5 track beside M5 and M6. The top plates
-# join on TopMetal2 and reach OUT at a landing on its track right of RL.
-foreach {name xc} [list CC6A $x6a CC6B $x6b] {
+# Each bottom plate rises into the s5 track under M5 or M6, CC6B's from its
+# left end so the track stops at M6. The top plates join on TopMetal2 and
+# reach OUT at a landing on its track left of RL.
+foreach {name xc tab} [list CC6A $x6a -3.0 CC6B $x6b -12.0] {
     lassign $cspec($name) w l
     set yc [expr {floor((-0.5 - ($l + 1.2) / 2.0) / $vmim_pitch) * $vmim_pitch}]
     set plate_c($name) [list $xc $yc {*}[cap $name $w $l $xc $yc]]
     set edge [expr {$yc + ($l + 1.2) / 2.0}]
-    set xt [free_x [expr {$xc - 3.0}] $edge $track(C0,s5) -0.1]
+    set xt [free_x [expr {$xc + $tab}] $edge $track(C0,s5) -0.1]
     rect m5 [expr {$xt - 0.3}] [expr {$edge - 0.3}] [expr {$xt + 0.3}] [expr {$edge + 1.1}]
     via $xt [expr {$edge + 0.8}] 4
     drop s5 $xt [expr {$edge + 0.8}] C0
@@ -1376,11 +1386,20 @@ vwire m7 $x_land $track(C1,rfout) $y_plate 2.0
 hwire m7 $y_plate [expr {min($xa, $x_land)}] [expr {max($xb, $x_land)}] 2.0
 extend C1,rfout $x_land
 
-# X: CC2 and CC4 top plates joined on TopMetal2 at the lower of their
-# centres, which lies on both plates because both stand on the cap row's line
-lassign $plate_c(CC2) x2 y2
-lassign $plate_c(CC4) x4 y4
-set y2 [expr {min($y2, $y4)}]
+# The M3 drains reach OUT only through M4C's drain band, which drops to the
+# landing on one riser, so the OUT track is just the stub from the landing
+# to RS.
+set x_up [free_x $x_land $track(C1,rfout) [drain_y M4C] 0.1]
+require {$x_up <= [col M4C [expr {[last M4C] - 1}]] + 0.05} "the OUT riser misses M4C's drain band"
+link $x_up $track(C1,rfout) [drain_y M4C]
+extend C1,rfout $x_up
+
+# X: CC2 and CC4 top plates joined on TopMetal2 along the higher of their
+# bottom cut rows, which lies on both plates because both stand on the cap
+# row's line
+lassign $plate_c(CC2) x2 y2 hx2 hy2
+lassign $plate_c(CC4) x4 y4 hx4 hy4
+set y2 [expr {max($y2 - $hy2, $y4 - $hy4) + 1.0}]
 via6 $x2 $y2
 via6 $x4 $y2
 # X rises on TopMetal2 from a point of M1's gate line between two Y links,

@@ -24,17 +24,17 @@ XMD2  d2    d2    vdda  vdda  sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p p
 * cascode, because OUT sits near 0.36 V at the slow corners. M4's source is
 * its own port, so the benches can read I4 as a supply current.
 XM3   rfout rfin  vss   vss   sg13_lv_nmos w=68u l=0.13u ng=34 as=13.5p ad=12.9p ps=85.52u pd=80.92u   ; gm3 about 30 mS at tt
-XM4   a4    g4    vdd4  vdda  sg13_lv_pmos w=136u l=0.13u ng=68 as=26.4p ad=25.8p ps=166.4u pd=161.8u   ; 34 x M4R, wide for gm4 and its vdss at ss_hot
+XM4   a4    g4    vdd4  vdda  sg13_lv_pmos w=136u l=0.13u ng=68 as=26.4p ad=25.8p ps=166.4u pd=161.8u   ; 17 x M4R, wide for gm4 and its vdss at ss_hot
 XM4C  rfout g4c   a4    vdda  sg13_lv_pmos w=200u l=0.13u ng=100 as=38.6p ad=38p ps=242.8u pd=238.2u   ; wide for a low V_SG4c, gate on the string's tap
 XCC4  rfin  g4    cap_cmim w=22u l=22u                                                            ; 0.73 pF, ten times Cgs4
 XRB4  g4    g4s   vss   rppd w=0.5u l=38u b=0                                                     ; 20 kohm, from the balance servo
 
-* Aux replica, a 34th of M3 and M4, with a cascode of M4C's density. It
+* Aux replica, a 17th of M3 and M4, with a cascode like M4C's. It
 * presets M4's gate during fast-charge, and the balance servo trims what is
 * left. Its current also sets the follower's sink, so I5 tracks I3.
-XM3R  b4    xr    vss   vss   sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM4R  a4r   b4    vdda  vdda  sg13_lv_pmos w=4u l=0.13u ng=2 as=1.04p ad=0.44p ps=6.08u pd=2.44u
-XM4CR b4    g4c   a4r   vdda  sg13_lv_pmos w=8u l=0.13u ng=4 as=1.84p ad=1.84p ps=11.84u pd=11.84u    ; M4R sees M4's vds, so the preset lands within a few mV
+XM3R  b4    xr    vss   vss   sg13_lv_nmos w=4u l=0.13u ng=2 as=1.04p ad=0.44p ps=6.08u pd=2.44u
+XM4R  a4r   b4    vdda  vdda  sg13_lv_pmos w=8u l=0.13u ng=4 as=1.84p ad=1.84p ps=11.84u pd=11.84u
+XM4CR b4    g4c   a4r   vdda  sg13_lv_pmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u    ; M4R sees about M4's vds, so the preset lands close
 XRR   y     xr    vss   rppd w=0.5u l=38u b=0                                                     ; 20 kohm, takes V(Y) = V(X) without the RF
 XCR   xr    vss   cap_cmim w=10u l=10u                                                            ; 0.15 pF
 
@@ -72,13 +72,13 @@ XCC5  y     g5    cap_cmim w=22u l=22u                                          
 XRB5  g5    vdda  vss   rppd w=0.5u l=38u b=0                                                     ; 20 kohm, gate at vdda
 XCC6A rfout s5    cap_cmim w=29u l=29u                                                            ; two plates, 2.5 pF
 XCC6B rfout s5    cap_cmim w=29u l=29u
-XM6   s5    n6    vss   vss   sg13_lv_nmos w=30u l=0.5u ng=15 as=6.04p ad=6.04p ps=40.58u pd=40.58u   ; 7.5 x M6R, long for the mirror's accuracy
+XM6   s5    n6    vss   vss   sg13_lv_nmos w=32u l=0.5u ng=16 as=6.64p ad=6.04p ps=43.64u pd=39.04u   ; 8 x M6R, long for the mirror's accuracy
 XM6R  n6    n6    vss   vss   sg13_lv_nmos w=4u l=0.5u ng=2 as=1.04p ad=0.44p ps=6.08u pd=2.44u
-XMP5  n6    b4    vdda  vdda  sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; half of M4R
+XMP5  n6    b4    vdda  vdda  sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; a quarter of M4R
 
-* RL of 50 ohm with Lout of 3.5 nH peaks OUT's capacitance at the top of the
+* RL of 25 ohm with Lout of 3.5 nH peaks OUT's capacitance at the top of the
 * band and takes the gain down below it.
-XRL   rfout lout  vss   rsil w=2u l=12u b=0
+XRL   rfout lout  vss   rsil w=4u l=12u b=0
 
 * ----------------------------------------------------------------------------
 * References

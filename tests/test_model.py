@@ -386,36 +386,33 @@ def test_square_law_in_the_node_gives_its_intercept():
     assert model.iip2_dbm(block, INDUCTOR, first, second) == pytest.approx(model.emf_dbm(expected), abs=1e-9)
 
 
-def test_charge_product_grows_with_its_frequency():
-    c1, q20 = 40e-3, -80e-15
+def charge_intercept(q20, node, **charge):
+    """Model IIP2 of a linear aux amplifier with one square charge term, and
+    the intercept that the current j w q20 x_a x_b drawn at node gives."""
+    c1 = 40e-3
     block = amplifier(gm_aux=c1, aux=model.Path(c1, 0.0, 0.0))
     block = model.Core(conductance=block.conductance, capacitance=block.capacitance, follower_gate=block.follower_gate,
                        input_path=FLAT, aux_path=block.aux_path, follower_path=FLAT,
-                       aux_charge=model.Path(0.0, q20, 0.0))
+                       **{name: model.Path(0.0, q20, 0.0) for name in charge})
     first, second = 2.0e9, 2.5e9
     tone_a, _ = model.transfer(block, INDUCTOR, first)
     tone_b, _ = model.transfer(block, INDUCTOR, second)
     wanted, impedance = model.transfer(block, INDUCTOR, first + second)
     current = 2j * np.pi * (first + second) * q20 * tone_a[X] * tone_b[X]
-    expected = abs(wanted[OUT]) / abs(impedance[OUT, OUT] * current)
-    assert model.iip2_dbm(block, INDUCTOR, first, second) == pytest.approx(model.emf_dbm(expected), abs=1e-9)
+    expected = abs(wanted[OUT]) / abs(impedance[OUT, node] * current)
+    return model.iip2_dbm(block, INDUCTOR, first, second), model.emf_dbm(expected)
+
+
+def test_charge_product_grows_with_its_frequency():
+    found, expected = charge_intercept(-80e-15, OUT, aux_charge=True)
+    assert found == pytest.approx(expected, abs=1e-9)
 
 
 def test_gate_charge_at_x_gives_its_intercept():
     # q = 60 fF/V x^2 at X draws j w 60f x_a x_b at the sum frequency, which
     # the network carries to OUT as a current drawn at X.
-    c1, q20 = 40e-3, 60e-15
-    block = amplifier(gm_aux=c1, aux=model.Path(c1, 0.0, 0.0))
-    block = model.Core(conductance=block.conductance, capacitance=block.capacitance, follower_gate=block.follower_gate,
-                       input_path=FLAT, aux_path=block.aux_path, follower_path=FLAT,
-                       input_gate_charge=model.Path(0.0, q20, 0.0))
-    first, second = 2.0e9, 2.5e9
-    tone_a, _ = model.transfer(block, INDUCTOR, first)
-    tone_b, _ = model.transfer(block, INDUCTOR, second)
-    wanted, impedance = model.transfer(block, INDUCTOR, first + second)
-    current = 2j * np.pi * (first + second) * q20 * tone_a[X] * tone_b[X]
-    expected = abs(wanted[OUT]) / abs(impedance[OUT, X] * current)
-    assert model.iip2_dbm(block, INDUCTOR, first, second) == pytest.approx(model.emf_dbm(expected), abs=1e-9)
+    found, expected = charge_intercept(60e-15, X, input_gate_charge=True)
+    assert found == pytest.approx(expected, abs=1e-9)
 
 
 def test_tenfold_square_term_lowers_iip3_by_20_db():

@@ -33,17 +33,20 @@ def test_gain_counts_twice_the_output():
     assert gain_db(-0.05j * emf, emf) == pytest.approx([-20] * 3)
 
 
-@pytest.mark.parametrize("slope", [+1, -1])
-def test_gain_band_minimum_either_way(slope):
-    # Gain tilts by 1 dB/GHz about 4.5 GHz, with deeper dips outside the band
+def tilted(slope, below, above):
+    """Gain of 12 dB at 4.5 GHz tilting by slope dB/GHz, flat outside the band."""
     frequency = sweep(1e9, 8e9, 71)
     gain = 12 + slope * (frequency - 4.5e9) / 1e9
-    gain[frequency < 3e9] = 0
-    gain[frequency > 5.9e9] = 0
+    gain[frequency < 3e9] = below
+    gain[frequency > 5.9e9] = above
     emf = np.full(frequency.size, 0.3 + 0.1j)
-    out = emf / 2 * 10 ** (gain / 20)
+    return frequency, emf / 2 * 10 ** (gain / 20), emf
 
-    minimum, centre = gain_figures(frequency, out, emf)
+
+@pytest.mark.parametrize("slope", [+1, -1])
+def test_gain_band_minimum_either_way(slope):
+    # deeper dips outside the band
+    minimum, centre = gain_figures(*tilted(slope, 0, 0))
     assert minimum == pytest.approx(10.6 if slope > 0 else 10.7, abs=1e-9)
     assert centre == pytest.approx(12, abs=1e-9)
 
@@ -51,13 +54,7 @@ def test_gain_band_minimum_either_way(slope):
 @pytest.mark.parametrize("slope", [+1, -1])
 def test_gain_tilt_either_way(slope):
     # 1 dB/GHz over 2.7 GHz of band, with a peak below it and a dip above it
-    frequency = sweep(1e9, 8e9, 71)
-    gain = 12 + slope * (frequency - 4.5e9) / 1e9
-    gain[frequency < 3e9] = 30
-    gain[frequency > 5.9e9] = 0
-    emf = np.full(frequency.size, 0.3 + 0.1j)
-    out = emf / 2 * 10 ** (gain / 20)
-    assert gain_tilt_db(frequency, out, emf) == pytest.approx(2.7, abs=1e-9)
+    assert gain_tilt_db(*tilted(slope, 30, 0)) == pytest.approx(2.7, abs=1e-9)
 
 
 def test_gain_tilt_of_flat_gain_is_zero():

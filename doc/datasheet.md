@@ -4,7 +4,7 @@ ISOCAN is a wideband low-noise amplifier for the 3.1 to 5.8 GHz receive path, de
 
 ## 1. Design and operation
 
-The amplifier is a thermal-noise-cancelling resistive-feedback LNA with complementary devices in both paths, after "A Wideband Low-Noise Amplifier with Complementary Transistors" (sections 2 and 3). A current-reuse inverter (M1 and M2 with the feedback resistor Rf) sets the input match. A complementary common-source pair (M3, and M4 under its cascode M4c) senses the input node X and drives RFOUT, and a source follower (M5) senses the inverter's output Y and reaches RFOUT through a 2.5 pF coupling capacitor. Both paths sum at RFOUT into RL (rsil, 50 ohm) in series with the output inductor Lout (3.5 nH), which return to an on-chip reference, vref. The channel noise of M1 and M2, which appears with the same sign at X and Y, cancels at the output while the signal adds. Cancellation needs (gm3 + gm4)/gm5 = |1 + Rf/Zs(X)|, with Zs(X) everything from X to ground but Rf.
+The amplifier is a thermal-noise-cancelling resistive-feedback LNA with complementary devices in both paths, after "A Wideband Low-Noise Amplifier with Complementary Transistors" (sections 2 and 3). A current-reuse inverter (M1 and M2 with the feedback resistor Rf) sets the input match. A complementary common-source pair (M3, and M4 under its cascode M4c) senses the input node X and drives RFOUT, and a source follower (M5) senses the inverter's output Y and reaches RFOUT through a 2.5 pF coupling capacitor. Both paths sum at RFOUT into RL (rsil, 25 ohm) in series with the output inductor Lout (3.5 nH), which return to an on-chip reference, vref. The channel noise of M1 and M2, which appears with the same sign at X and Y, cancels at the output while the signal adds. Cancellation needs (gm3 + gm4)/gm5 = |1 + Rf/Zs(X)|, with Zs(X) everything from X to ground but Rf.
 
 The design departs from the reference in four places. The aux PMOS has a cascode, whose gate sits on a tap of the reference string, which keeps the aux pair's Miller capacitance off X. A slow servo steers M4's gate until V(RFOUT) equals vrs, a copy of vref from a second string, so the aux pair's currents balance and RL carries almost no DC. The follower sinks its current into its own mirror, fed from the aux replica, so I5 tracks I3 over the corners and RFOUT's level is the servo's. RL with Lout peaks the output node near 5.8 GHz, so the gain is flat within about 1.6 dB across the band and falls off below it. The voltage windows record (doc/windows.md) gives the DC level, swing and room of every node that carries the signal, and the reasons for this topology.
 
@@ -39,7 +39,7 @@ The macro is specified over the conditions below. The five corners of every tabl
 
 ## 4. Application circuit
 
-The source drives RFIN through a DC block of 10 pF and an off-chip series inductor Lin of 1.05 nH (Q = 15 at 4.5 GHz), which tunes out the input capacitance of the core and of the 100 fF pad. RFOUT feeds the mixer through its own 10 pF coupling capacitor. Every gain in this datasheet is 2 V(RFOUT) over the source EMF, with this source, Lin, pad and load.
+The source drives RFIN through a DC block of 10 pF and an off-chip series inductor Lin of 1.2 nH (Q = 15 at 4.5 GHz), which tunes out the input capacitance of the core and of the 100 fF pad. RFOUT feeds the mixer through its own 10 pF coupling capacitor. Every gain in this datasheet is 2 V(RFOUT) over the source EMF, with this source, Lin, pad and load.
 
 PD is the sequencer's only reset, so PD must be held high while the supplies ramp. CLK may stop while PD is high, and must run from the release of PD until READY has risen.
 
@@ -134,9 +134,9 @@ The operating point of every RF device at the five corners, and at 1.14 V for tt
 
 ## 10. Behavioural model
 
-The behavioural model (isocan/model.py) follows section 3 of the reference paper with the departures of section 1. Its parameters come only from runs of the two blocks that the model bench makes at the same corner and sample. The core's nodal conductance and capacitance at X, Y, RFOUT and the node between RL and Lout are found from four test-current injections at 1 GHz, so the pole at Y and every capacitive coupling are carried into the band. Each path's current and charge are power series in two voltages, its control and the node it drives, fitted to grids of held DC operating points, so the output swing at Y and RFOUT enters the distortion. The gates of M2, M4 and M5 follow their nodes by the coupling capacitors' divisions, read from the block runs (0.84, 0.77 and 0.93 at tt). The bias and servo time constants come from a step of en and fc on the blocks. The input network, Lout and the mixer load are added by their own equations. Noise is that of equation (2) of the paper with the channel-noise factor gamma taken from a .noise run of the held block (1.30 to 1.41 at Y, 1.21 to 1.36 at RFOUT over the corners), plus the losses of Lin, Lout and the mixer load, referred to 290 K as the noise bench does. With gamma = 1 the model's NF would read 0.3 to 0.4 dB low.
+The behavioural model (isocan/model.py) follows section 3 of the reference paper, extended where ISOCAN departs from it (section 1). Its parameters come only from runs of the two blocks that the model bench makes at the same corner and sample. The core's nodal conductance and capacitance at X, Y, RFOUT, the follower's source, the node between RL and Lout and vref are found from test-current injections at 1 GHz, so the pole at Y, the follower's coupling capacitor and every capacitive coupling are carried into the band. Each path's current and charge are power series in two voltages, its control and the node it drives, fitted to grids of held DC operating points, so the swing at Y and RFOUT enters the distortion, and the gate charge at X adds its own nonlinear terms. The follower draws its current at its source, against M6, and reaches RFOUT only through the coupling capacitor. The gates of M2, M4 and M5 follow their nodes by the coupling capacitors' divisions, read from the block runs. The bias and servo time constants come from a step of en and fc on the blocks. The input network, Lout and the mixer load are added by their own equations, with their values read from the bench fixtures (benches/fixtures.sp). Noise is that of equation (2) of the paper with the channel-noise factor gamma taken from .noise runs of the held block, including the follower and its sink, plus the losses of Lin, Lout, the reference string and the mixer load, referred to 290 K as the noise bench does.
 
-The table below compares the model's gain at 4.5 GHz with a transistor-level .ac of the whole macro on the extracted blocks at each corner, and its IIP3 and IIP2 with a transistor-level two-tone run that the model bench makes at the same corner (tones at 4.4 and 4.5 GHz for IIP3, weaker of the products at 4.3 and 4.6 GHz, and at 2.0 and 2.5 GHz for IIP2 at 4.5 GHz, each at two powers 10 dB apart with the 3:1 and 2:1 slopes checked). The model is within 0.25 dB in gain, 0.77 dB in IIP3 and 1.10 dB in IIP2 at every corner. `make model` also writes the model's two-port between RFIN and RFOUT, 0.5 to 10 GHz, as build/model/isocan_CORNER.s2p for each corner.
+The table below compares the model's gain at 4.5 GHz with a transistor-level .ac of the whole macro on the extracted blocks at each corner, and its IIP3 and IIP2 with a transistor-level two-tone run that the model bench makes at the same corner (tones at 4.4 and 4.5 GHz for IIP3, the lower of the intercepts of the products at 4.3 and 4.6 GHz, and at 2.0 and 2.5 GHz for IIP2 at 4.5 GHz, each at two powers 10 dB apart with the 3:1 and 2:1 slopes checked). The model is within 0.25 dB in gain, 0.77 dB in IIP3 and 1.10 dB in IIP2 at every corner. `make model` also writes the model's two-port between RFIN and RFOUT, 0.5 to 10 GHz, as build/model/isocan_CORNER.s2p for each corner.
 
 <!-- model: generated by doc/datasheet_tables.py -->
 | Corner | Transistors, extracted (dB) | Model (dB) | Error (dB) | Model NF (dB) | Transistor IIP3 (dBm) | Model IIP3 (dBm) | Transistor IIP2 (dBm) | Model IIP2 (dBm) | Bias tau (ns) | Servo tau (ns) |
@@ -184,7 +184,7 @@ Both figures of merit are computed here by equation (5) as printed (S21 and IIP3
 
 ## 13. Layout
 
-The core and the bias block are drawn from the kit's device generators by short Magic scripts, the core's from its device, resistor and capacitor tables. The output inductor is a model (8 nH, Q = 10 at 4.5 GHz, 40 fF) and lies outside the drawn core, with its pins on the block edge. The nets between the blocks carry estimated wire loads (the kit's cparasitic, 6 to 15 fF each) until the whole macro is drawn.
+The core and the bias block are drawn from the kit's device generators by short Magic scripts, the core's from its device, resistor and capacitor tables. The core measures 171.95 um by 124.70 um. M3R sits between the halves of M3, the aux replica (M4R, its cascode M4CR and MP5) between the halves of M4, and M6R between the halves of M6, each with dummies. The two reference strings stand side by side in one orientation. The output inductor is a model (3.5 nH, Q = 10 at 4.5 GHz, 40 fF) and lies outside the drawn core, with its pins on the block edge. The nets between the blocks carry estimated wire loads (the kit's cparasitic, 6 to 8 fF each) until the whole macro is drawn. The bias block's ibias_m5 output is no longer used by the core and is left open, where it draws no current.
 
 ![isocan_lna](isocan_lna_layout.png)
 

@@ -391,10 +391,34 @@ Attempts, ac and sp benches on edited copies of the schematic at tt and ss_hot (
 - M5 of 14 fingers, with Rf of 92 um: -29.5 and -17.9 dB, gain unchanged, S11 0.26 dB worse at tt.
 - RL of 220 and 100 ohm, in probe runs that were not kept: 100 ohm gave 0.19 dB more gain at ss_hot.
 
-More follower current over-weights the follower path and costs the cancellation for little gain, because the band's lowest gain is set by OUT's capacitance. M6 stays at 16 fingers (I5 = I3 / 8.5) and M5 at 22. With the final sizes the residual at 4.5 GHz is -11.3 dB at ff_cold and -14.3 dB at ss_hot on the schematic, and at most -8.4 dB at 3.1 and 5.8 GHz at every corner.
+More follower current over-weights the follower path and costs the cancellation for little gain, because the band's lowest gain is set by OUT's capacitance. M6 stays at 16 fingers (I5 = I3 / 8.5) and M5 at 22. With the final sizes the residual at 4.5 GHz is -11.4 dB at ff_cold and -13.6 dB at ss_hot on the schematic, and at most -7.9 dB at 3.1 and 5.8 GHz at every corner (ac bench, schematic, five corners). M6 of 15 fingers was tried with the extracted core and left ff_cold at -10.99 dB (finding 43).
 
 ## 42. Lout's self-resonance and the two-tone figures
 
 Lout's 40 fF was typed, and with 8 nH put its self-resonance near 8.9 GHz, where the band's second harmonic lands.
 
 Check: on the new core at tt, the twotone bench with 51 fF added across Lout (self-resonance at 8.9 GHz) gives IIP3 of -2.96 dBm and IIP2 of 6.05 dBm, against -3.03 and 5.79 dBm with the 3.5 nH Lout's own 13.5 GHz (`signoff sim signoff/isocan.toml twotone --corner tt --schematic` on an edited copy). The self-resonance does not set IM3. The drawn spiral's model will replace the typed capacitance.
+
+## 43. Gain lost to the redrawn core's wiring
+
+The first extracted run of the new topology gave a band gain of 9.88 dB at ss_hot against 11.18 dB on the schematic, under the gain row, and S11 of -7.86 dB at ss_hot (`.ci/run` on a clean clone of a2a7de8, SIGNOFF FAIL).
+
+Cause: wiring capacitance on the nets that the new topology made sensitive. The extracted netlist held 70 fF on RFOUT (22 fF of it to M4's drain a4) and 68 fF on the follower's source s5 (23 fF to the follower's drain strap), where the follower drives 2.5 pF through about 1/gm5 of 100 to 150 ohm. Removing the wiring capacitors of one net at a time from the extracted ac deck at ss_hot gave +0.51 dB for RFOUT, +0.54 dB for s5 and +0.18 dB for Y and the follower's gate together.
+
+Fix: the core's routing was reworked (shorter contact strips on the large devices, s5 and vdd5 apart, a shorter OUT track), which cut RFOUT to 50 fF and s5 to 31 fF besides its couplings to RFOUT and g5, and gave 10.24 dB at ss_hot extracted. The rest is drawn inside the generators and the MIM plates. Then, on the extracted decks at ss_hot and ff_cold: RL of 33 and 25 ohm gave +0.27 and +0.41 dB, Lout of 3, 4 and 2.5 nH lost gain, Lin of 1.1 to 1.3 nH moved S11 at ss_hot from -8.0 to -8.3 dB and the residual at ff_cold from -10.8 to -10.2 dB, and 11% more input-stage current gave only +0.09 dB with a worse S11. RL of 25 ohm (rsil 4 um by 12 um), Lin of 1.2 nH and M6 of 16 fingers were taken.
+
+## 44. Wake-up gain at the slow corners
+
+With the smaller servo tail (finding 37) and a replica of a 34th, the gain at READY was 5.5 dB off its settled value at ss_hot and 11.1 dB at ss_cold (wake bench, schematic), against 1 dB.
+
+Cause: fast-charge presets M4's gate from the replica, but the replica without a cascode ran at about twice M4's vds and settled 27 mV above the final gate voltage at ss_cold, and the fast-charge gates, 1 um wide, barely conduct at mid-rail at 1.14 V. The servo, with its tail now at about 1.2 uA into 3.8 pF, then slews at about 0.3 V/us, while every mA of imbalance pulls OUT and vref down through the string.
+
+Fix: M4R got a cascode, M4CR, and the fast-charge gate onto g4s became 8 um (NMOS) and 16 um (PMOS). The schematic then settled within 0.03 dB at ss_cold and ss_hot. On the extracted core ss_cold still missed (1.31 dB, `.ci/run` of a2a7de8), because the replica's 84 uA could not discharge CSV within the fast-charge window, so the replica grew to a 17th of M3 and M4 (2 and 4 fingers, M4CR 8). The extracted wake-up deck at ss_cold then had M4's gate within 2 mV of its final value at the end of fast-charge.
+
+## 45. Model bench killed in the mismatch samples
+
+In the same CI run, 6 of the 10 mismatch samples of the model bench at tt ended with ngspice killed (exit -9), and the stretch row iip2 was not measured.
+
+Cause: the charge runs of the model bench make 250 small-signal plots on the extracted netlist, ngspice keeps every plot, and in the mismatch samples each run grew to about 6.5 GB, so several runs at once exhausted the memory.
+
+Fix: each plot is destroyed once its line is written.

@@ -34,13 +34,13 @@ Architecture section 12.2 lists the levers. Those below were used, each first wo
 
 **M4c on a divider tap.** M4c's gate takes the lower tap of vref's string, about 50 mV above VSS, instead of VSS. Moving the tap by 0.6 um of the 5 um wide rppd moves g4c by about 4.7 mV and shares the room above OUT between M4 and M4c without moving vref. A replica of M4c's V_SG was not used, because the tap is needed only a few tens of mV above VSS, under what a replica's own devices can reach (V_SG4c runs 0.79 to 0.80 V over the corners in the op run).
 
-**Lower Rf.** Rf falls from 790 to 555 ohm (78 um of rsil). R_in at 1 GHz falls from 104 to 82 ohm at tt and from 143 to 113 ohm at ss_hot, and the C_X bound of section 5.2 at the new R_in rises. At 5.8 GHz the parallel input resistance is 74 ohm at ss_hot and 56 ohm at ff_hot, which allows 630 and 681 fF against the 530 and 632 fF measured with the pad. The swing at Y falls by 26 mV at tt, |A1| at 100 MHz falls from 6.05 to 5.38 at tt, and the ratio that cancellation needs falls with 1 + Rf/Zs(X).
+**Lower Rf.** Rf falls from 790 to 555 ohm (78 um of rsil). R_in at 1 GHz falls from 104 to 82 ohm at tt and from 143 to 113 ohm at ss_hot, and the C_X bound of section 5.2 at the new R_in rises. At 5.8 GHz the parallel input resistance is 74 ohm at ss_hot and 56 ohm at ff_hot, which allows 630 and 681 fF against the 530 and 632 fF measured with the pad. The swing at Y falls by 27 mV at tt, |A1| at 100 MHz falls from 6.05 to 5.38 at tt, and the ratio that cancellation needs falls with 1 + Rf/Zs(X).
 
-**Flatter response.** Lout falls from 8 nH to 3.5 nH and RL from about 100 to 50 ohm (rsil, 2 um by 12 um). RL with Lout then peaks OUT's capacitance near 5.8 GHz, as shunt peaking with L near 0.4 R^2 C, and the gain falls off below 3.1 GHz. Lin of the application circuit moves from 1.2 to 1.05 nH to keep S11 under -8 dB at the fast corners, where the higher gain at 5.8 GHz raises M3's Miller term at X.
+**Flatter response.** Lout falls from 8 nH to 3.5 nH and RL from about 100 to 25 ohm (rsil, 4 um by 12 um). RL with Lout then peaks OUT's capacitance near 5.8 GHz, as shunt peaking with L near 0.4 R^2 C, and the gain falls off below 3.1 GHz. With RL of 50 ohm the tilt at tt was 1.56 dB on the schematic, but the extracted core then kept only 10.24 dB at ss_hot, so RL went to 25 ohm for 0.4 dB more at 5.8 GHz, and the tilt at tt rose to 2.20 dB on the schematic. Lin of the application circuit stays at 1.2 nH, which the extracted core's higher C_X needs at ss_hot (design failures, findings 39 and 43).
 
 **Wider M1.** M1 goes from 18 to 19 fingers, which lowers V(X) by 7 to 9 mV. M2 and M3, whose rooms are set by V(Y) and by M3's gate drive, each gain 5 to 9 mV at ff_hot and 1.14 V, for about 0.1 dB of gain.
 
-**Smaller aux replica.** M3R and M4R shrink from 8 and 14 fingers to 1 and 2 fingers (a 34th of M3 and M4), which saves about 0.9 mA at tt.
+**Smaller aux replica.** M3R and M4R shrink from 8 and 14 fingers to 2 and 4 fingers (a 17th of M3 and M4), and M4R gets a cascode, M4CR, so the replica's vds is close to M4's (M4CR is a little wider than M4c's ratio, which leaves M4R at least 85 mV above vdss at ff_hot and 1.14 V). The replica then carries 256 uA at tt against 1071 uA. A 34th was tried first and left M4's gate 50 mV off its final value at the end of fast-charge at ss_cold on the extracted core (finding 44).
 
 ## 4. Chosen point
 
@@ -51,23 +51,23 @@ The table gives the core as built, from the same runs on the schematic (the oper
 | X | DC level (V) | 0.744 | 0.761 | 0.748 | 0.712 |
 | X | peak swing (mV) | 39 | 40 | 43 | 40 |
 | Y | DC level (V) | 0.744 | 0.761 | 0.748 | 0.712 |
-| Y | peak swing (mV) | 184 | 174 | 189 | 175 |
+| Y | peak swing (mV) | 183 | 173 | 188 | 174 |
 | Y | room of M1 / M2 (mV) | 479 / 142 | 543 / 124 | 494 / 75 | 401 / 58 |
 | OUT | DC level (V) | 0.379 | 0.355 | 0.360 | 0.364 |
-| OUT | peak swing (mV) | 165 | 162 | 153 | 153 |
+| OUT | peak swing (mV) | 181 | 179 | 172 | 166 |
 | OUT | room of M3 / M4c (mV) | 114 / 153 | 137 / 248 | 106 / 177 | 54 / 67 |
 | M4's drain | room of M4 (mV) | 127 | 106 | 62 | 70 |
 | follower gate | DC level (V) | 1.200 | 1.140 | 1.140 | 1.140 |
-| follower gate | peak swing (mV) | 178 | 169 | 182 | 168 |
-| follower source | DC level (V) | 0.592 | 0.501 | 0.539 | 0.592 |
-| follower source | peak swing (mV) | 163 | 160 | 152 | 151 |
-| follower source | room of M5 / M6 (mV) | 446 / 376 | 512 / 338 | 441 / 312 | 357 / 319 |
-| vref | DC level (V) | 0.378 | 0.355 | 0.359 | 0.364 |
-| vref | peak ripple (mV) | 21 | 18 | 16 | 21 |
+| follower gate | peak swing (mV) | 177 | 168 | 182 | 167 |
+| follower source | DC level (V) | 0.584 | 0.490 | 0.528 | 0.584 |
+| follower source | peak swing (mV) | 177 | 176 | 169 | 162 |
+| follower source | room of M5 / M6 (mV) | 450 / 359 | 518 / 317 | 448 / 290 | 361 / 302 |
+| vref | DC level (V) | 0.378 | 0.355 | 0.360 | 0.364 |
+| vref | peak ripple (mV) | 25 | 22 | 21 | 25 |
 
 Every RF device now keeps at least 53 mV at every corner and at 1.14 V. The follower's gate sits at VDDA through RB5 and its source has more than 300 mV of room on both devices, so the follower is clear of the windows.
 
-The windows at OUT and Y still do not hold the full two-tone peak. At OUT, M3's room ranges from 54 to 137 mV against a swing of 153 to 165 mV, and at Y, M2's room from 58 to 142 mV against 174 to 189 mV. The rooms of M3, M4c and M4 add up to VDDA less their three vdss, 191 mV at ff_hot and 1.14 V, while a window that holds the swing in both directions at OUT and leaves M4 its margin would need twice 153 mV plus 50 mV. That is out of reach on this stack at 1.14 V. vref is a fixed fraction of VDDA, so OUT also does not follow the corner-to-corner shift of the NMOS and PMOS vdss (M4c has 248 mV at ss_cold while M3 has 137 mV). The two-tone run gives IIP3 of -3.03 dBm at tt on the schematic, against -3.08 dBm extracted before the change, and the attempts are listed in the design failures (finding 38).
+The windows at OUT and Y still do not hold the full two-tone peak. At OUT, M3's room ranges from 54 to 137 mV against a swing of 166 to 181 mV, and at Y, M2's room from 58 to 142 mV against 173 to 188 mV. The rooms of M3, M4c and M4 add up to VDDA less their three vdss, 191 mV at ff_hot and 1.14 V, while a window that holds the swing in both directions at OUT and leaves M4 its margin would need twice 166 mV plus 50 mV. That is out of reach on this stack at 1.14 V. vref is a fixed fraction of VDDA, so OUT also does not follow the corner-to-corner shift of the NMOS and PMOS vdss (M4c has 248 mV at ss_cold while M3 has 137 mV). The transistors' IIP3 stays under 0 dBm at every corner, and the attempts are listed in the design failures (finding 38).
 
 ## 5. Checks against the review of section 12
 
