@@ -289,7 +289,7 @@ The resized core was read by two reviewers, one on the circuit (X1 to X7) and on
    * - X3
      - The cancellation ratio is centred on ff_cold, and I5 does not track I3.
      - blocks the cancel row
-     - The follower's sink M6 mirrors MP5, a copy of the aux replica's PMOS, so I5 = I3 / 8.5 at every corner. Rf of 555 ohm lowers the ratio needed. The residual at 4.5 GHz is -11.3 dB (ff_cold) to -16.8 dB (tt) on the schematic (finding 41).
+     - The follower's sink M6 mirrors MP5, a copy of the aux replica's PMOS, so I5 = I3 / 8.5 at every corner. Rf of 555 ohm lowers the ratio needed. The residual at 4.5 GHz is -10.9 dB (ff_cold) to -17.2 dB (tt) on the extracted core, and at most -7.6 dB at the band edges (findings 41 and 43).
      - Rows cancel, cancel_3g1 and cancel_5g8 at every corner.
    * - X4
      - The aux replica burns 1.3 mW to preset a gate.
@@ -370,7 +370,7 @@ Section 12 of the architecture was read by one reviewer before it was built, by 
      - Removing M4c puts M4's Miller term back on X and takes S11 at ss_hot to about -5.5 dB.
      - blocks s11
      - M4c stays, with its gate on a divider tap instead of a replica, because the tap sits only about 50 mV above VSS.
-     - sp and ac benches at five corners: S11 at most -8.29 dB, band gain at least 11.16 dB at ss_hot on the schematic. Rows s11, gain and gain_margin.
+     - sp and ac benches at five corners: S11 at most -8.20 dB and band gain at least 10.63 dB (both at ss_hot) on the extracted core. Rows s11, gain and gain_margin.
    * - Z2
      - A lower V(X) through a wider M1 cannot pass the C_X bound.
      - blocks s11

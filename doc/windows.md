@@ -75,8 +75,8 @@ The runs below show the chosen point clear of the three faults that the review o
 
 | Case | Run | Result |
 |---|---|---|
-| Z1, M4c kept | sp and ac benches at five corners, schematic | S11 at most -8.29 dB (ff_hot), -8.56 dB at ss_hot, band gain at least 11.16 dB (ss_hot) |
+| Z1, M4c kept | sp and ac benches at five corners, extracted core (sign-off run at 6b4ff36) | S11 at most -8.20 dB (ss_hot), band gain at least 10.63 dB (ss_hot) |
 | Z2, Y's room without a wider M1 | op at five corners and at 1.14 V | M2 at least 58 mV, M1 at least 401 mV, from a lower Rf and one more finger on M1 |
-| Z3, OUT's level without a follower at OUT | op and servo bench at five corners | V(OUT) 0.355 V at ss_cold, set by vref, with M3 137 mV and M4c 248 mV; servo settle at most 125 ns, overshoot at most 0.168, step 99.5 to 99.7 uA |
+| Z3, OUT's level without a follower at OUT | op (schematic), and the servo bench at five corners | V(OUT) 0.355 V at ss_cold, set by vref, with M3 137 mV and M4c 248 mV; servo settle at most 128 ns, overshoot at most 0.193, step 99.5 to 99.7 uA on the extracted core (sign-off run at 6b4ff36) |
 
 At ss_cold V(OUT) stays under the 0.42 V that section 12.1 asks for the full swing, because that level would take M4c and M4 under their margins at ff_hot and 1.14 V while vref is a fixed fraction of VDDA.
