@@ -104,7 +104,7 @@ Mismatch ran with fixed seeds at the corners that each row names, 20 samples for
 
 ## 7. Power-down and wake-up
 
-In power-down the core, the bias block and the sequencer, held in reset with CLK stopped, draw 1.09 uA at ff_hot (`pd` bench of the run above). The wake-up runs on the sequencer's count of CLK cycles. The wake bench ramps both supplies with PD high and releases PD 1 ns after a CLK edge, the slowest phase. The times below are taken from that release at the half-supply crossings of the wake bench's traces, at tt (the other corners lie within 0.2 ns).
+In power-down, with the sequencer held in reset and CLK stopped, the core and the bias block draw 1.09 uA from VDDA at ff_hot (`pd` bench of the run above). The sequencer's own VDDD current is not in that figure. The wake-up runs on the sequencer's count of CLK cycles. The wake bench ramps both supplies with PD high and releases PD 1 ns after a CLK edge, the slowest phase. The times below are taken from that release at the half-supply crossings of the wake bench's traces, at tt (the other corners lie within 0.2 ns).
 
 | Event | Time after PD release |
 |---|---|
